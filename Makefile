@@ -1,0 +1,38 @@
+# Livquad build and verification
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: test unit signoff sim bench lock clean
+
+test: unit signoff
+
+# MEASUREMENT SCRIPTS
+unit:
+	tclsh tests/measure_test.tcl
+	tclsh tests/trim_test.tcl
+
+# SIGN-OFF ON EVERY CONFIGURATION
+# The pending list is printed whatever the verdict, and the verdict sets the exit code.
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+# WHOLE CIRCUIT AT ONE CORNER
+sim:
+	signoff sim signoff/livquad.toml osc --corner $(CORNER)
+	@cat build/signoff/livquad.sim.osc/spec/table.md
+
+bench:
+	signoff sim signoff/livquad.toml $(BENCH) --corner $(CORNER)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* Livquad test fixture shared by the whole-circuit benches
+.include spice/livquad.sp
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* CONTROL PINS
+* EN and TRIM come from 3.3 V drivers with 1 kOhm source resistance and 5 ns edges.
+* EN rises at t_on, and falls again at t_off and rises at t_again for a restart.
+.param t_on=5u t_off=1 t_again=2
+.param b4=1 b3=0 b2=0 b1=0 b0=0
+ven en_src 0 pwl(0 0 {t_on} 0 {t_on+5n} {vdd} {t_off} {vdd} {t_off+5n} 0 {t_again} 0 {t_again+5n} {vdd})
+ren en_src en 1k
+cpin_en en 0 1p
+vt4 t4_src 0 {vdd*b4}
+vt3 t3_src 0 {vdd*b3}
+vt2 t2_src 0 {vdd*b2}
+vt1 t1_src 0 {vdd*b1}
+vt0 t0_src 0 {vdd*b0}
+rt4 t4_src t4 1k
+rt3 t3_src t3 1k
+rt2 t2_src t2 1k
+rt1 t1_src t1 1k
+rt0 t0_src t0 1k
+venref en_ref 0 {vdd/2}
+
+* SETPOINT AND LOAD RETURN
+* The front end's own VCM-level node follows the VCM pin, and VSET is referred
+* to it through 10 kOhm.
+eret vret 0 vcm 0 1
+vset_ofs vset_src vret 0.5
+rset vset_src vset 10k
+
+xdut vdd 0 vddd en t4 t3 t2 t1 t0 vset vcm vo1 vo2 fout livquad
+
+* OUTPUT LOADS
+rl1 vo1 vret 10k
+cl1 vo1 vret 10p
+rl2 vo2 vret 10k
+cl2 vo2 vret 10p
+cfout fout 0 0.5p

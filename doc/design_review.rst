@@ -1,0 +1,126 @@
+Design review findings
+======================
+
+The plan was broken down by working concrete cases through it before any circuit was drawn.
+The first table keeps the nine findings that changed the plan. The second keeps the cases of a
+later reading of the plan and the specification, with what simulation showed for each.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Only C1 precharged: VO1 sits 0.25 beta below VCM while EN is low, VDIBA2 drives about
+       6.5 uA into C2 and z2 reaches a rail within a microsecond. Both outputs clip at release.
+     - serious
+     - z2 is held at VCMZ too, z1 at VZPRE (0.7 of the final z amplitude), and both holds
+       release on one EN edge.
+     - rows startup and overshoot; startup bench (EN restart, codes 0 and 31)
+   * - 2
+     - A V_C preset 10% below equilibrium grows the amplitude at 0.05 w0, faster than the
+       ripple-limited PI loop can stop, so the envelope overshoots by about 45%.
+     - serious
+     - The preset comes from an R_M replica biased from the gm reference and sits on the
+       damped side of equilibrium, so the amplitude settles from below.
+     - rows startup and overshoot
+   * - 3
+     - With a bulk factor n of 1.2 to 1.3 the Han-Park square terms leave about 2 to 3% HD2 on
+       VO1, and the triode edge moves to (V_C - V_T)/n.
+     - serious
+     - MR2 is about n^2 wider than MR1, set where the HD2 of the R_M current nulls at the
+       typical V_C.
+     - rm bench (HD2 of the R_M current); THD rows
+   * - 4
+     - VO2/VO1 carries the whole closed-loop lag of buffer 2 (3 to 4 degrees), and a 2 MOhm
+       z2 loss adds 1.1 degrees, 4 to 6 degrees in all against the 3-degree row.
+     - serious
+     - An rppd R_S in series with C2 adds a lead that cancels buffer 2's lag and tracks it.
+       r_z2 is at least 8 MOhm.
+     - row quad with mismatch; buffer bench prints buffer 2's phase at 1 MHz; vdiba bench
+       prints r_z
+   * - 5
+     - A trim on gm2 alone moves the balance by the frequency correction in dB (+1.7 and
+       -1.9 dB at the slow and fast corners).
+     - serious
+     - Both banks take one code, so gm1 = gm2 at every code.
+     - rows balance_trimmed, amp_vo1_trimmed and amp_vo2_trimmed (trim bench)
+   * - 6
+     - The output loads have no return node. To VSS they draw 330 uA of DC, to the VCM pin
+       they move VCM by about 0.13 V.
+     - serious
+     - The loads return off chip to the front end's own VCM-level node, modelled in the
+       benches by a source outside the IP that follows the VCM pin.
+     - row idd; fixture of the osc, quad, startup and trim benches
+   * - 7
+     - With VCM = VDD/2 at ss_cold the pair sources fall to 0 to 0.15 V and the tail sinks drop
+       out on every negative half-cycle.
+     - serious
+     - VCM = 0.58 VDD.
+     - THD rows at ss_cold; vcmref bench
+   * - 8
+     - With 1.9% steps and three codes tried, a model 3% off can leave the best code 2.2% from
+       1.00 MHz. A model without the z-node capacitance reads about 3.7% high.
+     - serious
+     - The model takes the z-node capacitance and beta from block benches and is held to 2% as
+       a design target.
+     - rows model_freq and trim_error (the model is not built yet)
+   * - 9
+     - The R_M return needs about 60 uA, not 50, and the symmetrical OTA's gm is
+       2B/(R_DEG + 2/gm_dev).
+     - minor
+     - Budget and formula corrected.
+     - row idd; vdiba bench
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - VCMZ from the VDD divider rises to 1.34 V at 3.6 V while the R_M window follows V_T, so
+       cold at high supply MR1 saturates and MR2 alone conducts more than the loop needs.
+     - serious
+     - VCMZ comes from a diode-connected hv NMOS (V_T + 0.32 V) in vcm_ref, and VZPRE sits
+       0.12 V above it.
+     - vcmref bench; own row amp_cold_high_supply (ss_cold at 3.6 V)
+   * - 2
+     - The plan's VO2 lags VO1 by 90 degrees, so the specification's signed error is
+       180 degrees, and a bench taking the magnitude of the phase difference passes.
+     - serious
+     - VO1 is the w output of VDIBA2 and VO2 that of VDIBA1, and the detector and slicer take
+       the new VO1. The measurement uses the signed lead of VO2.
+     - row quad; measure tests (a lagging VO2 reads 178 degrees)
+   * - 3
+     - Amplitude and THD are never checked at the trimmed code over temperature and supply,
+       where V_C may reach the rail.
+     - serious
+     - The trim bench measures amplitude, balance and THD in its held runs, held to the
+       specification's limits by own rows.
+     - own rows trim_held_amp_low, trim_held_amp_high, trim_held_thd, trim_held_balance
+   * - 4
+     - Changing TRIM while the oscillator runs leaves V_C at the old G_M and collapses the
+       amplitude, so the next count is wrong.
+     - serious
+     - TRIM may change only while EN is low, and START comes at least 60 us after EN rises
+       (datasheet). The meter bench must follow this sequence in one run.
+     - not built yet (meter and testmode benches are pending)
+   * - 5
+     - The uncorrected lag of VDIBA1 moves the frequency and the balance, and the model lacks it.
+     - moderate
+     - Measured on the whole circuit at typical; see the notes for the result.
+     - rows main_tt and balance; the model is not built yet

@@ -1,0 +1,73 @@
+# Known-answer tests of scripts/trim_logic.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim_logic.tcl]
+
+set passed 0
+set failed 0
+proc check {name got want} {
+    global passed failed
+    if {$got eq $want} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: got '$got', wanted '$want'"
+    }
+}
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: wanted an error matching '$pattern', got '$message'"
+    }
+}
+
+# Geometric bank of 1.8% steps with code 16 at f16
+proc bank {f16 code} {
+    expr {$f16 * pow(1.018, $code - 16)}
+}
+set calls {}
+proc counted {f16 code} {
+    global calls
+    lappend calls $code
+    bank $f16 $code
+}
+
+# BISECTION
+check bisect_typical [trim::bisect {bank 1.0e6} 1.0e6] 16
+check bisect_slow [trim::bisect {bank 0.85e6} 1.0e6] 25
+check bisect_fast [trim::bisect {bank 1.2e6} 1.0e6] 5
+check bisect_all_above [trim::bisect {bank 2.0e6} 1.0e6] 0
+check bisect_all_below [trim::bisect {bank 0.5e6} 1.0e6] 31
+set calls {}
+trim::bisect {counted 0.85e6} 1.0e6
+check bisect_reads [llength $calls] 5
+
+# NEIGHBOURS AND BEST
+check neighbours_mid [trim::neighbours 12] {11 12 13}
+check neighbours_low [trim::neighbours 0] {0 1}
+check neighbours_high [trim::neighbours 31] {30 31}
+check best_below [lindex [trim::best {11 0.97e6 12 0.995e6 13 1.013e6} 1.0e6] 0] 12
+check best_above [lindex [trim::best {11 0.97e6 12 0.987e6 13 1.004e6} 1.0e6] 0] 13
+check best_order [lindex [trim::best {13 1.004e6 12 0.987e6 11 0.97e6} 1.0e6] 0] 13
+check best_distance [format %.4f [lindex [trim::best {12 0.98e6} 1.0e6] 1]] 0.0200
+check_error best_empty {trim::best {} 1.0e6} "no frequency*"
+
+# HELD WORST
+set low {freq_mhz 0.97 amp_vo1_vpp 0.95 amp_vo2_vpp 0.97 thd_vo1_pct 0.4 thd_vo2_pct 0.9 balance_db 0.1}
+set high {freq_mhz 1.05 amp_vo1_vpp 1.08 amp_vo2_vpp 1.02 thd_vo1_pct 1.3 thd_vo2_pct 0.5 balance_db 0.4}
+foreach {order runs} [list forward [list $low $high] backward [list $high $low]] {
+    set worst [trim::held $runs 1.0e6]
+    check held_distance_$order [format %.3f [dict get $worst distance]] 0.050
+    check held_amp_low_$order [dict get $worst amp_low] 0.95
+    check held_amp_high_$order [dict get $worst amp_high] 1.08
+    check held_thd_$order [dict get $worst thd] 1.3
+    check held_balance_$order [dict get $worst balance] 0.4
+}
+check_error held_empty {trim::held {} 1.0e6} "no held run"
+check_error held_garbled {trim::held [list {freq_mhz 1.0}] 1.0e6} "*amp_vo1_vpp*"
+
+puts "trim: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
