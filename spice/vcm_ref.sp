@@ -1,0 +1,72 @@
+.subckt vcm_ref vdd vss ib vcm vcmz vzpre
+
+* VCM DIVIDER
+* 8 units over 11 gives 0.579 VDD, about 5 uA at 3.3 V. Equal units keep the head resistance out of the ratio.
+xrt1 vdd dt1 vss rppd w=0.5u l=66u b=0
+xrt2 dt1 dt2 vss rppd w=0.5u l=66u b=0
+xrt3 dt2 dt3 vss rppd w=0.5u l=66u b=0
+xrt4 dt3 dt4 vss rppd w=0.5u l=66u b=0
+xrt5 dt4 dt5 vss rppd w=0.5u l=66u b=0
+xrt6 dt5 dt6 vss rppd w=0.5u l=66u b=0
+xrt7 dt6 dt7 vss rppd w=0.5u l=66u b=0
+xrt8 dt7 vcm vss rppd w=0.5u l=66u b=0
+xrb1 vcm db1 vss rppd w=0.5u l=66u b=0
+xrb2 db1 db2 vss rppd w=0.5u l=66u b=0
+xrb3 db2 db3 vss rppd w=0.5u l=66u b=0
+xrb4 db3 db4 vss rppd w=0.5u l=66u b=0
+xrb5 db4 db5 vss rppd w=0.5u l=66u b=0
+xrb6 db5 db6 vss rppd w=0.5u l=66u b=0
+xrb7 db6 db7 vss rppd w=0.5u l=66u b=0
+xrb8 db7 db8 vss rppd w=0.5u l=66u b=0
+xrb9 db8 db9 vss rppd w=0.5u l=66u b=0
+xrb10 db9 db10 vss rppd w=0.5u l=66u b=0
+xrb11 db10 vss vss rppd w=0.5u l=66u b=0
+
+* Split the decoupling in the same ratio so that VCM follows VDD at high frequency too.
+xcvt vdd vcm cap_cmim w=44u l=44u    ; 2.9 pF
+xcvb vcm vss cap_cmim w=37u l=37u    ; 2.1 pF
+
+* Z REFERENCES
+* ib through R_Z into the diode, so VZPRE sits 0.12 V above VCMZ. L matches the R_M devices.
+xrz ib zref vss rppd w=0.5u l=46u b=0                                                       ; R_Z, about 24 kOhm
+xmz zref zref vss vss sg13_hv_nmos w=7.5u l=8u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u     ; V_T + 0.32 V at 5 uA
+
+* BUFFER BIAS
+xnb pb zref vss vss sg13_hv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 2 uA copy of ib
+xpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* VCMZ BUFFER
+* Two-stage follower. It sources up to 7 uA and sinks far more, for the EN-low hold on z2.
+xt1 t1 pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 2 uA tail
+xa1 a1 vcmz t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; bulk on source for headroom at ss
+xb1 b1 zref t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xna1 a1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb1 b1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xno1 vcmz b1 vss vss sg13_hv_nmos w=14u l=4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u    ; seven times xnb1, so no systematic offset
+xpo1 vcmz pb vdd vdd sg13_hv_pmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u    ; 7 uA
+xrc1 b1 c1 vss rppd w=0.5u l=57u b=0                                                        ; nulling resistor, about 30 kOhm
+xcc1 c1 vcmz cap_cmim w=26u l=26u                                                           ; 1 pF Miller
+
+* VZPRE BUFFER
+xt2 t2 pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa2 a2 vzpre t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb2 b2 ib t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xna2 a2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb2 b2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xno2 vzpre b2 vss vss sg13_hv_nmos w=14u l=4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xpo2 vzpre pb vdd vdd sg13_hv_pmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xrc2 b2 c2 vss rppd w=0.5u l=57u b=0
+xcc2 c2 vzpre cap_cmim w=26u l=26u
+
+* WIRES
+cwvcm vcm vss 20f
+cwvcmz vcmz vss 20f
+cwvzpre vzpre vss 20f
+cwib ib vss 5f
+cwzref zref vss 3f
+cwpb pb vss 5f
+cwa1 a1 vss 2f
+cwb1 b1 vss 2f
+cwa2 a2 vss 2f
+cwb2 b2 vss 2f
+.ends
