@@ -2,13 +2,16 @@
 .include spice/livquad.sp
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* Both supplies ramp up in 10 us, so the run starts from a real power-up rather than from
+* an operating point. The bias, the references and the V_C preset settle before EN.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
 
 * CONTROL PINS
 * EN and TRIM come from 3.3 V drivers with 1 kOhm source resistance and 5 ns edges.
-* EN rises at t_on, and falls again at t_off and rises at t_again for a restart.
-.param t_on=5u t_off=1 t_again=2
+* EN rises at t_on, 30 us after the supplies, and falls again at t_off and rises at
+* t_again for a restart.
+.param t_on=40u t_off=1 t_again=2
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 ven en_src 0 pwl(0 0 {t_on} 0 {t_on+5n} {vdd} {t_off} {vdd} {t_off+5n} 0 {t_again} 0 {t_again+5n} {vdd})
 ren en_src en 1k
@@ -40,3 +43,4 @@ cl1 vo1 vret 10p
 rl2 vo2 vret 10k
 cl2 vo2 vret 10p
 cfout fout 0 0.5p
+

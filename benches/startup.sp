@@ -9,7 +9,7 @@ save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)
 
 alterparam b4=0
 reset
-tran 2n 120u 0 10n
+tran 2n 160u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)
@@ -22,7 +22,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-tran 2n 120u 0 10n
+tran 2n 160u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)
@@ -33,10 +33,10 @@ alterparam b3=0
 alterparam b2=0
 alterparam b1=0
 alterparam b0=0
-alterparam t_off=70u
-alterparam t_again=75u
+alterparam t_off=110u
+alterparam t_again=115u
 reset
-tran 2n 180u 0 10n
+tran 2n 220u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)

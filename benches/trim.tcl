@@ -13,8 +13,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
-set search_stop 40u
-set full_stop 160u
+set search_stop 80u
+set full_stop 200u
 set target 1.0e6
 
 # DECKS

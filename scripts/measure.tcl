@@ -40,10 +40,8 @@ proc figures {mode path {enable_edges 1}} {
         error "EN must rise $enable_edges times, rose [llength $enable] times"
     }
     set t_enable [lindex $enable end]
-    set after {}
-    foreach pair $envelope1 {
-        if {[lindex $pair 0] > $t_enable} {lappend after $pair}
-    }
+    # Periods that start after EN, so the hold and the power-up stay out.
+    set after [wave::envelope $times $vo1 [wave::rising $times $vo1 $t_enable]]
     # A run that never settles reports its whole length, which misses the row.
     if {[catch {wave::settled_above $after $amp1 0.9} t_settled]} {
         puts stderr "note: VO1 stays under 90% of its last amplitude until the end of the run"

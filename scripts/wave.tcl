@@ -123,15 +123,28 @@ proc wave::mean {times values t0 t1} {
 
 # Fourier coefficient of harmonic k of frequency f over [t0, t1] (a whole number
 # of periods). Returns {amplitude phase_deg} of a cos(2 pi k f t + phase).
+# The signal is taken as linear between the simulator's own time points and each
+# segment is integrated exactly, so uneven steps (a comparator edge, say) do not
+# leak the fundamental into the high harmonics.
 proc wave::harmonic {times values t0 t1 f k} {
     lassign [wave::window $times $values $t0 $t1] ts vs
     set w [expr {2.0 * acos(-1) * $k * $f}]
     set re 0.0
     set im 0.0
     foreach ta [lrange $ts 0 end-1] tb [lrange $ts 1 end] va [lrange $vs 0 end-1] vb [lrange $vs 1 end] {
-        set dt [expr {$tb - $ta}]
-        set re [expr {$re + 0.5 * ($va * cos($w * $ta) + $vb * cos($w * $tb)) * $dt}]
-        set im [expr {$im - 0.5 * ($va * sin($w * $ta) + $vb * sin($w * $tb)) * $dt}]
+        set h [expr {$tb - $ta}]
+        if {$h <= 0.0} continue
+        # integral of (va + s (t - ta)) exp(-j w t) over the segment
+        set slope [expr {($vb - $va) / $h}]
+        set ca [expr {cos($w * $ta)}]
+        set sa [expr {sin($w * $ta)}]
+        set cb [expr {cos($w * $tb)}]
+        set sb [expr {sin($w * $tb)}]
+        # exp(-j w t) = cos - j sin; its integral is (sin + j cos) / w
+        set re_part [expr {($vb * $sb - $va * $sa) / $w + $slope * ($cb - $ca) / ($w * $w)}]
+        set im_part [expr {($vb * $cb - $va * $ca) / $w - $slope * ($sb - $sa) / ($w * $w)}]
+        set re [expr {$re + $re_part}]
+        set im [expr {$im + $im_part}]
     }
     set span [expr {$t1 - $t0}]
     set re [expr {2.0 * $re / $span}]

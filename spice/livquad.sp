@@ -25,7 +25,7 @@ xhold1 z1 enb vzpre vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 xhold2 z2 enb vcmz vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * AMPLITUDE LOOP
-xpeak vdd vss ib5 vo1 vcm vset det rep peak_det
+xpeak vdd vss ib5 vo1 vcm vset en det rep peak_det
 xagc vdd vss ib6 det rep en vcmz vzpre vc agc_int
 
 * SLICER

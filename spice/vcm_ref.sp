@@ -36,14 +36,14 @@ xnb pb zref vss vss sg13_hv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 xpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VCMZ BUFFER
-* Two-stage follower. It sources up to 7 uA and sinks far more, for the EN-low hold on z2.
+* Two-stage follower. It sources up to 20 uA and sinks far more, for the EN-low holds.
 xt1 t1 pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 2 uA tail
 xa1 a1 vcmz t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; bulk on source for headroom at ss
 xb1 b1 zref t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xna1 a1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb1 b1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno1 vcmz b1 vss vss sg13_hv_nmos w=14u l=4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u    ; seven times xnb1, so no systematic offset
-xpo1 vcmz pb vdd vdd sg13_hv_pmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u    ; 7 uA
+xno1 vcmz b1 vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; twenty times xnb1, so no systematic offset
+xpo1 vcmz pb vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; 20 uA, above the most a VDIBA output can pull from a hold
 xrc1 b1 c1 vss rppd w=0.5u l=57u b=0                                                        ; nulling resistor, about 30 kOhm
 xcc1 c1 vcmz cap_cmim w=26u l=26u                                                           ; 1 pF Miller
 
@@ -53,8 +53,8 @@ xa2 a2 vzpre t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16
 xb2 b2 ib t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xna2 a2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb2 b2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno2 vzpre b2 vss vss sg13_hv_nmos w=14u l=4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xpo2 vzpre pb vdd vdd sg13_hv_pmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xno2 vzpre b2 vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpo2 vzpre pb vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xrc2 b2 c2 vss rppd w=0.5u l=57u b=0
 xcc2 c2 vzpre cap_cmim w=26u l=26u
 
