@@ -17,6 +17,7 @@ ren ensrc en 1k
 * vcm_ref sets VCMZ near V_T + 0.32 V, which a diode at 5 uA reproduces.
 xvz vcmz vcmz 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 ivz vddb vcmz 5u
+vzoff vzpre vcmz 0.118
 
 * OSCILLATOR STAND-IN
 * The envelope a integrates dA/dt = -(G_M(V_C) - G_eq) A / (2 C1) from EN rising.

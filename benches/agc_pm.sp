@@ -33,7 +33,7 @@ let idd_ua = -i(vdd) * 1e6
 let vc_v = v(vc)
 print idd_ua vc_v
 ac dec 40 1k 100meg
-let tl = v(xdut.x) / (v(xdut.inp) - v(xdut.x))
+let tl = v(xdut.ng) / (v(vcmz) - v(xdut.ng))
 let tdb = db(tl)
 let tph = 180 / pi * cph(tl)
 let fc = 0

@@ -6,7 +6,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)
-tran 2n 100u 0 10n
+tran 2n 75u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)

@@ -9,7 +9,7 @@ save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)
 
 alterparam b4=0
 reset
-tran 2n 160u 0 10n
+tran 2n 140u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)
@@ -22,7 +22,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-tran 2n 160u 0 10n
+tran 2n 140u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)

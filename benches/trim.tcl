@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Trim search on the whole transistor circuit, run by signoff once for each corner.
-# A search over the codes at 27 C and 3.3 V stands in for the model's proposal.
+# A transistor search over the codes at 27 C and 3.3 V stands in for the model's proposal.
 
 set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts measure.tcl]
@@ -13,7 +13,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
-set search_stop 80u
+set search_stop 65u
 set full_stop 200u
 set target 1.0e6
 
@@ -112,14 +112,19 @@ cd $dir
 write_spiceinit
 
 # SEARCH AT 27 C AND 3.3 V
-proc search_run {code} {
-    set name search_$code
-    write_deck $name $code 27 3.3 $::search_stop
-    run_batch [list $name]
-    measure $name quad
-    frequency $name
+# Five codes across the range run in one batch, and the proposal interpolates between
+# the two that bracket 1 MHz.
+set coarse [trim::coarse_codes]
+foreach code $coarse {
+    write_deck search_$code $code 27 3.3 $search_stop
 }
-set proposal [trim::bisect search_run $target]
+run_batch [lmap code $coarse {string cat search_ $code}]
+set measured {}
+foreach code $coarse {
+    measure search_$code quad
+    dict set measured $code [frequency search_$code]
+}
+set proposal [trim::propose $measured $target]
 set untrimmed [expr {100.0 * ([frequency search_16] / $target - 1.0)}]
 
 # PROPOSAL AND NEIGHBOURS

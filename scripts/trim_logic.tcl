@@ -2,18 +2,40 @@
 
 namespace eval trim {}
 
-# Bisection over a 5-bit code whose frequency rises with the code. measure is a
-# command prefix that returns the frequency of a code. Returns the largest code
-# at or below target (0 when every code is above it).
-proc trim::bisect {measure target} {
-    set code 0
-    foreach bit {16 8 4 2 1} {
-        set trial [expr {$code | $bit}]
-        if {[{*}$measure $trial] <= $target} {
-            set code $trial
+# Codes run in one parallel batch to place the target
+proc trim::coarse_codes {} {
+    return {0 8 16 24 31}
+}
+
+# Proposal from a code -> frequency dict: log f interpolated linearly between the
+# two measured codes that bracket target, rounded, within 0..31 (the nearer end when
+# target lies outside the measured span).
+proc trim::propose {frequencies target} {
+    if {[dict size $frequencies] < 2} {
+        error "at least two measured codes are needed"
+    }
+    set codes [lsort -integer [dict keys $frequencies]]
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        if {[dict get $frequencies $b] <= [dict get $frequencies $a]} {
+            error "frequency does not rise with the code (codes $a and $b)"
         }
     }
-    return $code
+    set low [lindex $codes 0]
+    set high [lindex $codes end]
+    if {$target <= [dict get $frequencies $low]} {
+        return $low
+    }
+    if {$target >= [dict get $frequencies $high]} {
+        return $high
+    }
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        set fa [dict get $frequencies $a]
+        set fb [dict get $frequencies $b]
+        if {$fa <= $target && $target <= $fb} {
+            set share [expr {log($target / $fa) / log($fb / $fa)}]
+            return [expr {min(31, max(0, int(round($a + $share * ($b - $a)))))}]
+        }
+    }
 }
 
 # The proposal and its neighbours inside 0..31

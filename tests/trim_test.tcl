@@ -28,22 +28,22 @@ proc check_error {name script pattern} {
 proc bank {f16 code} {
     expr {$f16 * pow(1.018, $code - 16)}
 }
-set calls {}
-proc counted {f16 code} {
-    global calls
-    lappend calls $code
-    bank $f16 $code
+# PROPOSAL FROM THE COARSE CODES
+proc coarse {f16} {
+    set result {}
+    foreach code [trim::coarse_codes] {
+        dict set result $code [bank $f16 $code]
+    }
+    return $result
 }
-
-# BISECTION
-check bisect_typical [trim::bisect {bank 1.0e6} 1.0e6] 16
-check bisect_slow [trim::bisect {bank 0.85e6} 1.0e6] 25
-check bisect_fast [trim::bisect {bank 1.2e6} 1.0e6] 5
-check bisect_all_above [trim::bisect {bank 2.0e6} 1.0e6] 0
-check bisect_all_below [trim::bisect {bank 0.5e6} 1.0e6] 31
-set calls {}
-trim::bisect {counted 0.85e6} 1.0e6
-check bisect_reads [llength $calls] 5
+check propose_typical [trim::propose [coarse 1.0e6] 1.0e6] 16
+check propose_slow [trim::propose [coarse 0.85e6] 1.0e6] 25
+check propose_fast [trim::propose [coarse 1.2e6] 1.0e6] 6
+check propose_below_all [trim::propose [coarse 2.0e6] 1.0e6] 0
+check propose_above_all [trim::propose [coarse 0.5e6] 1.0e6] 31
+check propose_order [trim::propose [dict create 31 [bank 0.85e6 31] 0 [bank 0.85e6 0] 24 [bank 0.85e6 24] 16 [bank 0.85e6 16] 8 [bank 0.85e6 8]] 1.0e6] 25
+check_error propose_one {trim::propose {16 1.0e6} 1.0e6} "at least two*"
+check_error propose_falling {trim::propose {0 1.2e6 16 1.1e6 31 0.9e6} 1.0e6} "frequency does not rise*"
 
 # NEIGHBOURS AND BEST
 check neighbours_mid [trim::neighbours 12] {11 12 13}
