@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/measure.tcl osc|quad|startup ?table?
+# Usage: tclsh scripts/measure.tcl osc|quad|restart ?table?
 # Reads the oscillator benches' wrdata tables (time vo1d vo2d enh idd) and
 # prints their figures as name = value.
 
@@ -70,22 +70,10 @@ proc mean_last {envelope n} {
     return [expr {$sum / $n}]
 }
 
-# Start-up bench: codes 0 and 31 from EN, and a restart of EN while running
-proc startup_figures {dir} {
-    set result {}
-    foreach {table edges prefix} {code0 1 code0 code31 1 code31 restart 2 restart} {
-        set f [figures osc [file join $dir $table.dat] $edges]
-        foreach name {startup_us overshoot_pct freq_mhz amp_vo1_vpp} {
-            lappend result ${prefix}_$name [dict get $f $name]
-        }
-    }
-    return $result
-}
-
 if {[info script] eq $argv0} {
     lassign $argv mode path
-    if {$mode ni {osc quad startup}} {
-        puts stderr "usage: measure.tcl osc|quad|startup ?table or folder?"
+    if {$mode ni {osc quad restart}} {
+        puts stderr "usage: measure.tcl osc|quad|restart ?table?"
         exit 2
     }
     if {$path eq {}} {
@@ -93,13 +81,11 @@ if {[info script] eq $argv0} {
             puts stderr "measure.tcl: no table named and SIGNOFF_DIR unset"
             exit 2
         }
-        set path $env(SIGNOFF_DIR)
-        if {$mode ne "startup"} {
-            set path [file join $path $mode.dat]
-        }
+        set path [file join $env(SIGNOFF_DIR) $mode.dat]
     }
-    if {$mode eq "startup"} {
-        set status [catch {startup_figures $path} result]
+    # A restart table holds two EN edges and is measured from the second.
+    if {$mode eq "restart"} {
+        set status [catch {figures osc $path 2} result]
     } else {
         set status [catch {figures $mode $path} result]
     }

@@ -1,0 +1,18 @@
+Livquad start-up from EN at code 0
+.include benches/fixture.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)
+alterparam b4=0
+reset
+tran 2n 140u 0 10n
+let vo1d = v(vo1) - v(vcm)
+let vo2d = v(vo2) - v(vcm)
+let enh = v(en) - v(en_ref)
+let idd = -i(vdd)
+wrdata osc.dat vo1d vo2d enh idd
+.endc
+.end
