@@ -97,7 +97,8 @@ Second reading
      - serious
      - VCMZ comes from a diode-connected hv NMOS (V_T + 0.32 V) in vcm_ref, and VZPRE sits
        0.12 V above it.
-     - vcmref bench; own row amp_cold_high_supply (ss_cold at 3.6 V)
+     - vcmref bench (VCMZ 0.92 V at tt, 1.00 V at ss_cold, 0.84 V at ff_hot); own row
+       amp_cold_high_supply (ss_cold at 3.6 V)
    * - 2
      - The plan's VO2 lags VO1 by 90 degrees, so the specification's signed error is
        180 degrees, and a bench taking the magnitude of the phase difference passes.
@@ -110,8 +111,9 @@ Second reading
        where V_C may reach the rail.
      - serious
      - The trim bench measures amplitude, balance and THD in its held runs, held to the
-       specification's limits by own rows.
+       specification's limits by own rows. The R_M width does not follow TRIM[4:3] yet.
      - own rows trim_held_amp_low, trim_held_amp_high, trim_held_thd, trim_held_balance
+       (still open: the trim search does not complete, see the pending list)
    * - 4
      - Changing TRIM while the oscillator runs leaves V_C at the old G_M and collapses the
        amplitude, so the next count is wrong.
@@ -122,5 +124,7 @@ Second reading
    * - 5
      - The uncorrected lag of VDIBA1 moves the frequency and the balance, and the model lacks it.
      - moderate
-     - Measured on the whole circuit at typical; see the notes for the result.
-     - rows main_tt and balance; the model is not built yet
+     - z1 carries more capacitance than z2 and VDIBA1's lag is not cancelled. C1 is 3.9 pF and
+       C2 4.35 pF, which put the whole circuit at 1.0008 MHz with 0.02 dB of balance at tt.
+       The model, which must carry both lags, is not built yet.
+     - rows main_tt and balance

@@ -4,32 +4,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set argv0 test
 source [file join $root scripts measure.tcl]
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 set work [file join $root build tests measure]
 file mkdir $work
 
 proc check {name script predicate} {
-    global passed failed
     if {[catch {uplevel 1 $script} value]} {
         set value "error: $value"
     }
-    if {[uplevel 1 [list apply [list {value} [list expr $predicate]] $value]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: got $value"
-    }
-}
-
-proc expect_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: wanted an error matching '$pattern', got '$message'"
-    }
+    pass_if $name [uplevel 1 [list apply [list {value} [list expr $predicate]] $value]] $value
 }
 
 proc near {value target tolerance} {
@@ -127,5 +110,4 @@ expect_error missing_vector {figures osc [file join $root tests cases no_vo2.dat
 expect_error no_enable {figures osc [synth [file join $work noen.dat] en_edges 0]} "EN must rise 1 times*"
 expect_error too_short {figures osc [synth [file join $work short.dat] stop 6e-6]} "only * rising crossings*"
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report measure

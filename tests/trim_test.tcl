@@ -3,25 +3,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_logic.tcl]
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
+
 proc check {name got want} {
-    global passed failed
-    if {$got eq $want} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: got '$got', wanted '$want'"
-    }
-}
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: wanted an error matching '$pattern', got '$message'"
-    }
+    pass_if $name [expr {$got eq $want}] "'$got' where '$want' was wanted"
 }
 
 # Geometric bank of 1.8% steps with code 16 at f16
@@ -42,8 +27,8 @@ check propose_fast [trim::propose [coarse 1.2e6] 1.0e6] 6
 check propose_below_all [trim::propose [coarse 2.0e6] 1.0e6] 0
 check propose_above_all [trim::propose [coarse 0.5e6] 1.0e6] 31
 check propose_order [trim::propose [dict create 31 [bank 0.85e6 31] 0 [bank 0.85e6 0] 24 [bank 0.85e6 24] 16 [bank 0.85e6 16] 8 [bank 0.85e6 8]] 1.0e6] 25
-check_error propose_one {trim::propose {16 1.0e6} 1.0e6} "at least two*"
-check_error propose_falling {trim::propose {0 1.2e6 16 1.1e6 31 0.9e6} 1.0e6} "frequency does not rise*"
+expect_error propose_one {trim::propose {16 1.0e6} 1.0e6} "at least two*"
+expect_error propose_falling {trim::propose {0 1.2e6 16 1.1e6 31 0.9e6} 1.0e6} "frequency does not rise*"
 
 # NEIGHBOURS AND BEST
 check neighbours_mid [trim::neighbours 12] {11 12 13}
@@ -53,7 +38,7 @@ check best_below [lindex [trim::best {11 0.97e6 12 0.995e6 13 1.013e6} 1.0e6] 0]
 check best_above [lindex [trim::best {11 0.97e6 12 0.987e6 13 1.004e6} 1.0e6] 0] 13
 check best_order [lindex [trim::best {13 1.004e6 12 0.987e6 11 0.97e6} 1.0e6] 0] 13
 check best_distance [format %.4f [lindex [trim::best {12 0.98e6} 1.0e6] 1]] 0.0200
-check_error best_empty {trim::best {} 1.0e6} "no frequency*"
+expect_error best_empty {trim::best {} 1.0e6} "no frequency*"
 
 # HELD WORST
 set low {freq_mhz 0.97 amp_vo1_vpp 0.95 amp_vo2_vpp 0.97 thd_vo1_pct 0.4 thd_vo2_pct 0.9 balance_db 0.1}
@@ -66,8 +51,7 @@ foreach {order runs} [list forward [list $low $high] backward [list $high $low]]
     check held_thd_$order [dict get $worst thd] 1.3
     check held_balance_$order [dict get $worst balance] 0.4
 }
-check_error held_empty {trim::held {} 1.0e6} "no held run"
-check_error held_garbled {trim::held [list {freq_mhz 1.0}] 1.0e6} "*amp_vo1_vpp*"
+expect_error held_empty {trim::held {} 1.0e6} "no held run"
+expect_error held_garbled {trim::held [list {freq_mhz 1.0}] 1.0e6} "*amp_vo1_vpp*"
 
-puts "trim: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report trim
