@@ -104,3 +104,16 @@ Figures here are schematic simulations at the corner named.
   Only periods that start after EN count now.
 - The agc bench named the amplifier input that the preset change removed, and the agcloop
   bench left VZPRE floating. Both benches were brought in line.
+
+## Open failures
+
+- With the kit's mismatch (8 fixed seeds) many quad samples at every corner stop or restart
+  too late to be measured. The preset conductance is set by I_T, about 1 uA, against two
+  mirrored currents near 9 uA, so 1% between the two PMOS of the preset mirror moves the
+  preset by about 10%, twice what the loop tolerates. The samples that kept running read
+  0.03 to 0.74 degrees of quadrature error at tt. Not fixed yet.
+- The preset does not follow the trim code. At code 0 the start is overdamped and takes
+  77 us at tt, at code 31 it is underdamped and does not settle within the run. The trim
+  search, which runs codes 0 to 31, fails for the same reason. Not fixed yet.
+- At code 31 and tt, VO2 collapsed to 3 mVpp while VO1 kept 1.18 Vpp (start31 bench). Not
+  analysed yet.
