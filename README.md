@@ -35,7 +35,34 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 
 ## Results
 
-@RESULTS@
+All figures are from the schematic (no drawn layout and no model yet), from the run of
+`signoff run signoff/livquad.toml` in `make test` on commit 8c07042 (a clean clone, `.ci/run` with an empty HOME, 2150 s). Rows not met stand in `signoff/pending` with their reasons.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 1.0008 | 0.841 | 1.220 |
+| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.31 | 0.33 | 0.34 |
+| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.38 | 0.39 | 0.52 |
+| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 0.980, 0.978 | 0.934, 0.937 | 1.029, 1.020 |
+| balance | VO2 against VO1 (dB) | 0.5 | 0.02 | 0.03 | 0.08 |
+| startup | EN to 90% of final (us) | 60 | 24.5 | 23.2 | 17.6 |
+| overshoot | envelope overshoot (%) | 10 | 0.01 | 0.01 | 0.46 |
+| idd | supply current (mA) | 0.7 at tt | 0.555 | 0.445 | 0.715 |
+| quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
+| trim rows | trimmed frequency, held, amplitude, balance | see the specification | not met, see pending | not met | not met |
+| buffer_pm | buffer phase margin (deg) | 60 | 63.2 | 62.8 | 62.8 |
+| agc_pm | integrator amplifier phase margin (deg) | 60 | 94.9 | 100.1 | 90.5 |
+| bias_start | bias at 90% after a 10 us ramp (us) | 20 | 5.95 | 6.90 | 5.35 |
+| rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
+| restart_startup, overshoot_restart (own) | start-up (us) and overshoot (%) after an EN restart | 60, 10 | 18.5, 0.03 | 13.7, 8.3 | 16.0, 1.3 |
+| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 77.0, not settled | 75.7, 96.9 | 74.7, not settled |
+| amp_cold_high_supply (own) | VO1 amplitude at ss_cold and 3.6 V (Vpp) | 0.9 to 1.1 | | 0.940 | |
+| trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.704, 1.83 | 1.703, 1.84 | 1.704, 1.83 |
+
+With mismatch, 6 of the 24 quad samples gave no value and two tt samples were still
+restarting (0.30 and 0.14 MHz). The other tt samples read 0.03 to 0.74 degrees.
+At code 16 without mismatch the error is 0.28 degrees at tt, 0.07 at ss_cold and 0.63 at
+ff_hot (osc bench).
 
 ## Ports
 
@@ -77,7 +104,9 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 | `make sim` | the whole circuit at typical (`osc` bench) with its table of figures |
 | `make bench BENCH=quad CORNER=ss_cold` | one bench at one corner |
 
-`.ci/run` installs what is missing and calls `make test`. @CITIME@
+`.ci/run` installs what is missing and calls `make test`. On this 8-core machine it took
+2150 s (36 minutes) on a clean clone, most of it in the ss_cold whole-circuit runs.
+On 2 cores expect about three times as long.
 
 ## Layout of the repository
 

@@ -107,8 +107,8 @@ Figures here are schematic simulations at the corner named.
 
 ## Open failures
 
-- With the kit's mismatch (8 fixed seeds) many quad samples at every corner stop or restart
-  too late to be measured. The preset conductance is set by I_T, about 1 uA, against two
+- With the kit's mismatch (8 fixed seeds) 6 of the 24 quad samples stop or restart too late
+  to be measured, and two more at tt are still restarting at the end of the run. The preset conductance is set by I_T, about 1 uA, against two
   mirrored currents near 9 uA, so 1% between the two PMOS of the preset mirror moves the
   preset by about 10%, twice what the loop tolerates. The samples that kept running read
   0.03 to 0.74 degrees of quadrature error at tt. Not fixed yet.
