@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Trim search on the whole transistor circuit, run by signoff once for each corner.
-# A transistor search over the codes at 27 C and 3.3 V stands in for the model's proposal.
+# The proposal comes from code 16 on the whole circuit and a gm sweep of one bank,
+# in place of the model's, until the model is built.
 
 set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts measure.tcl]
@@ -13,8 +13,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
-set search_stop 65u
-set full_stop 200u
+# The amplitude is within 0.2% of its 200 us value by 160 us at tt and ss_cold.
+set stop_us 160
 set target 1.0e6
 
 # DECKS
@@ -32,7 +32,7 @@ foreach line [split [read_file $env(SIGNOFF_HEADER)] "\n"] {
     lappend header_lines $line
 }
 
-proc write_deck {name code temp vdd stop} {
+proc write_deck {name code temp vdd stop_us} {
     global dir header_lines env
     set handle [open [file join $dir $name.sp] w]
     puts $handle "Livquad trim run $name, code $code, $temp C, $vdd V"
@@ -44,20 +44,55 @@ proc write_deck {name code temp vdd stop} {
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
-    puts $handle "save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)"
+    puts $handle "save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd) i(vddd) v(xdut.vc)"
     foreach bit {4 3 2 1 0} {
         puts $handle "alterparam b$bit=[expr {($code >> $bit) & 1}]"
     }
     puts $handle "reset"
-    puts $handle "tran 2n $stop 0 10n"
+    puts $handle "tran 2n ${stop_us}u 0 10n"
     puts $handle "let vo1d = v(vo1) - v(vcm)"
     puts $handle "let vo2d = v(vo2) - v(vcm)"
     puts $handle "let enh = v(en) - v(en_ref)"
-    puts $handle "let idd = -i(vdd)"
+    puts $handle "let idd = -i(vdd) - i(vddd)"
     puts $handle "wrdata $name.dat vo1d vo2d enh idd"
+    puts $handle "meas tran vc_v avg v(xdut.vc) from=[expr {$stop_us - 10}]u to=${stop_us}u"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
+}
+
+# Transconductance of one VDIBA with its bank at every code, from the block bench
+proc write_gm_deck {name} {
+    global dir header_lines env root
+    set lines [split [read_file [file join $root benches trim_gm.sp]] "\n"]
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle "Livquad trim gm sweep, 27 C, 3.3 V"
+    puts $handle [join $header_lines "\n"]
+    puts $handle ".temp 27"
+    puts $handle ".param vdd=3.3"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ".endc"} {
+            puts $handle "let k = 0"
+            puts $handle "while k < 32"
+            puts $handle "  let g = gmv\[k\]"
+            puts $handle "  echo gm_code \$&k = \$&g"
+            puts $handle "  let k = k + 1"
+            puts $handle "end"
+        }
+        puts $handle $line
+    }
+    close $handle
+}
+
+proc read_gm {name} {
+    global dir
+    set result {}
+    foreach {match code value} [regexp -all -inline -line {^gm_code (\d+) = (\S+)\s*$} \
+            [read_file [file join $dir $name.log]]] {
+        dict set result $code [expr {$value * 1e-6}]
+    }
+    return $result
 }
 
 # RUNS
@@ -76,9 +111,6 @@ proc run_batch {names} {
         set log "$echo[read_file [file join $dir $name.log]]"
         if {[regexp -nocase -line {^.*(timestep too small|^error|fatal).*$} $log match]} {
             error "run $name failed: $match"
-        }
-        if {![file exists [file join $dir $name.dat]]} {
-            error "run $name wrote no table"
         }
     }
 }
@@ -99,6 +131,10 @@ set results [dict create]
 proc measure {name mode} {
     global dir results
     set figures [figures $mode [file join $dir $name.dat]]
+    if {![regexp -line {^vc_v\s*=\s*(\S+)} [read_file [file join $dir $name.log]] -> vc]} {
+        error "run $name printed no V_C"
+    }
+    lappend figures vc_v $vc
     dict set results $name $figures
     return $figures
 }
@@ -111,31 +147,34 @@ proc frequency {name} {
 cd $dir
 write_spiceinit
 
-# SEARCH AT 27 C AND 3.3 V
-# Five codes across the range run in one batch, and the proposal interpolates between
-# the two that bracket 1 MHz.
-set coarse [trim::coarse_codes]
-foreach code $coarse {
-    write_deck search_$code $code 27 3.3 $search_stop
-}
-run_batch [lmap code $coarse {string cat search_ $code}]
-set measured {}
-foreach code $coarse {
-    measure search_$code quad
-    dict set measured $code [frequency search_$code]
-}
-set proposal [trim::propose $measured $target]
-set untrimmed [expr {100.0 * ([frequency search_16] / $target - 1.0)}]
+# PROPOSAL AT 27 C AND 3.3 V
+# Code 16 on the whole circuit and the gm sweep of one bank run side by side. The
+# frequency goes as gm, so the sweep scales the code-16 frequency to every code.
+write_deck code_16 16 27 3.3 $stop_us
+write_gm_deck gm_sweep
+run_batch {code_16 gm_sweep}
+set transconductances [read_gm gm_sweep]
+measure code_16 osc
+set untrimmed [expr {100.0 * ([frequency code_16] / $target - 1.0)}]
+set proposal [trim::propose [frequency code_16] $transconductances $target]
 
 # PROPOSAL AND NEIGHBOURS
 set tried [trim::neighbours $proposal]
+set new_runs {}
 foreach code $tried {
-    write_deck code_$code $code 27 3.3 $full_stop
+    if {$code != 16} {
+        write_deck code_$code $code 27 3.3 $stop_us
+        lappend new_runs code_$code
+    }
 }
-run_batch [lmap code $tried {string cat code_ $code}]
+if {[llength $new_runs] > 0} {
+    run_batch $new_runs
+}
 set frequencies {}
 foreach code $tried {
-    measure code_$code osc
+    if {$code != 16} {
+        measure code_$code osc
+    }
     dict set frequencies $code [frequency code_$code]
 }
 lassign [trim::best $frequencies $target] best best_distance
@@ -145,7 +184,7 @@ set held {}
 foreach temp {-40 85} {
     foreach vdd {3.0 3.6} {
         set name held_[string map {- m . p} ${temp}_$vdd]
-        write_deck $name $best $temp $vdd $full_stop
+        write_deck $name $best $temp $vdd $stop_us
         lappend held $name
     }
 }
@@ -165,6 +204,9 @@ foreach {figure value} [list \
         held_amp_min_vpp [dict get $worst amp_low] \
         held_amp_max_vpp [dict get $worst amp_high] \
         held_thd_pct [dict get $worst thd] \
-        held_balance_db [dict get $worst balance]] {
+        held_balance_db [dict get $worst balance] \
+        vc_v [dict get $chosen vc_v] \
+        held_vc_min_v [dict get $worst vc_low] \
+        held_vc_max_v [dict get $worst vc_high]] {
     puts [format "%s = %.6g" $figure $value]
 }

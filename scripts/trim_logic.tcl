@@ -2,40 +2,37 @@
 
 namespace eval trim {}
 
-# Codes run in one parallel batch to place the target
-proc trim::coarse_codes {} {
-    return {0 8 16 24 31}
+# A finite number above zero (Tcl reads nan and inf as doubles)
+proc trim::positive {value} {
+    expr {[string is double -strict $value] && ![catch {expr {$value > 0 && $value < 1e30}} ok] && $ok}
 }
 
-# Proposal from a code -> frequency dict: log f interpolated linearly between the
-# two measured codes that bracket target, rounded, within 0..31 (the nearer end when
-# target lies outside the measured span).
-proc trim::propose {frequencies target} {
-    if {[dict size $frequencies] < 2} {
-        error "at least two measured codes are needed"
+# Proposal from the frequency at code 16 and the transconductance at every code.
+# Both banks take the code, so the frequency goes as gm. Returns the code whose
+# predicted frequency lies nearest to target.
+proc trim::propose {f16 transconductances target} {
+    if {![trim::positive $f16]} {
+        error "no frequency at code 16"
     }
-    set codes [lsort -integer [dict keys $frequencies]]
-    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
-        if {[dict get $frequencies $b] <= [dict get $frequencies $a]} {
-            error "frequency does not rise with the code (codes $a and $b)"
+    for {set code 0} {$code < 32} {incr code} {
+        if {![dict exists $transconductances $code]} {
+            error "no transconductance at code $code"
+        }
+        set gm [dict get $transconductances $code]
+        if {![trim::positive $gm]} {
+            error "transconductance '$gm' at code $code"
         }
     }
-    set low [lindex $codes 0]
-    set high [lindex $codes end]
-    if {$target <= [dict get $frequencies $low]} {
-        return $low
-    }
-    if {$target >= [dict get $frequencies $high]} {
-        return $high
-    }
-    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
-        set fa [dict get $frequencies $a]
-        set fb [dict get $frequencies $b]
-        if {$fa <= $target && $target <= $fb} {
-            set share [expr {log($target / $fa) / log($fb / $fa)}]
-            return [expr {min(31, max(0, int(round($a + $share * ($b - $a)))))}]
+    set gm16 [dict get $transconductances 16]
+    set best {}
+    for {set code 0} {$code < 32} {incr code} {
+        set predicted [expr {$f16 * [dict get $transconductances $code] / $gm16}]
+        set distance [expr {abs(log($predicted / $target))}]
+        if {$best eq {} || $distance < [lindex $best 1]} {
+            set best [list $code $distance]
         }
     }
+    return [lindex $best 0]
 }
 
 # The proposal and its neighbours inside 0..31
@@ -74,6 +71,8 @@ proc trim::held {runs target} {
     set amp_high -1e99
     set thd 0.0
     set balance 0.0
+    set vc_low 1e99
+    set vc_high -1e99
     foreach figures $runs {
         set f [expr {[dict get $figures freq_mhz] * 1e6}]
         set distance [expr {max($distance, abs($f / $target - 1.0))}]
@@ -83,6 +82,9 @@ proc trim::held {runs target} {
         }
         set thd [expr {max($thd, [dict get $figures thd_vo1_pct], [dict get $figures thd_vo2_pct])}]
         set balance [expr {max($balance, [dict get $figures balance_db])}]
+        set vc_low [expr {min($vc_low, [dict get $figures vc_v])}]
+        set vc_high [expr {max($vc_high, [dict get $figures vc_v])}]
     }
-    return [dict create distance $distance amp_low $amp_low amp_high $amp_high thd $thd balance $balance]
+    return [dict create distance $distance amp_low $amp_low amp_high $amp_high thd $thd \
+        balance $balance vc_low $vc_low vc_high $vc_high]
 }
