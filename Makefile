@@ -2,19 +2,21 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: test unit signoff sim bench lock clean
+.PHONY: test unit signoff sim bench lock clean layout rules
 
-test: unit signoff
+test: unit rules signoff
 
 # MEASUREMENT SCRIPTS
 unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/trim_test.tcl
+	tclsh tests/range_test.tcl
 
 # SIGN-OFF ON EVERY CONFIGURATION
 # The pending list is printed whatever the verdict, and the verdict sets the exit code.
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -33,6 +35,14 @@ bench:
 
 lock:
 	signoff lock
+
+# DRAWN CORE
+layout:
+	$(PYTHON_EXE) layout/vdiba.py
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/vdiba.gds
+	$(PYTHON_EXE) tests/rules_test.py
 
 clean:
 	rm -rf build

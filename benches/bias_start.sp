@@ -3,10 +3,13 @@ bias_cgm start-up from a VDD ramp
 .param tramp=10u tslow=1m
 
 * SUPPLY
+* Each supply node carries its pin's decoupling.
 vsup vsrc 0 pwl(0 0 {tramp} {vdd})
 rsup vsrc vdd 10
+csup vdd 0 10p
 vslow vslowsrc 0 pwl(0 0 {tslow} {vdd})
 rslow vslowsrc vddslow 10
+cslow vddslow 0 10p
 
 * REFERENCE UNDER TEST
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias_cgm
@@ -46,7 +49,9 @@ let idd_ua = -isupply * 1e6
 print start_us iref_ua idd_ua
 
 * SLOW RAMP
-tran 1u 1.1m uic
+* The core snaps from off to its full current within a fraction of a microsecond. Without the
+* 100 ns step limit and the decoupling, ngspice stopped there at some crossings.
+tran 1u 1.1m 0 100n uic
 meas tran islow avg i(vsenseslow) from=1.05m to=1.1m
 let slow_ratio = islow / tran1.ifinal
 print slow_ratio

@@ -31,10 +31,19 @@ meas tran tr2 when fo=0 rise=2 td=4u
 meas tran iavg avg i(vdd) from=4u to=12u
 meas tran idavg avg i(vddd) from=4u to=12u
 let delay_ns = (tdr + tdf) / 2 * 1e9
+
+* RISING EDGES OF FOUT
+* Eight cycles from 4 us must give exactly eight, so a chattering or missing edge shows.
+let high = fo gt 0
+let last = length(high) - 1
+let steps = high[1,last] - high[0,last - 1]
+let later = time[1,last]
+let rising = (steps gt 0) * (later gt 4u)
+let edges = mean(rising) * length(rising)
 let duty_pct = (tf1 - tr1) / (tr2 - tr1) * 100
 let idd_ua = -iavg * 1e6
 let iddd_ua = -idavg * 1e6
-print delay_ns duty_pct idd_ua iddd_ua
+print delay_ns duty_pct edges idd_ua iddd_ua
 
 alterparam sa = 0
 alterparam ta = 1

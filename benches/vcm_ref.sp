@@ -14,6 +14,7 @@ cgvcm vcm 0 100f
 cgvcmz vcmz 0 300f
 cgvzpre vzpre 0 300f
 iload vzpre 0 dc 0
+iloadz vcmz 0 dc 0
 
 .control
 set num_threads=1
@@ -37,6 +38,18 @@ let dvsink = abs(v(vzpre) - op1.vz0)
 let dvz_load_mv = 500 * (op2.dvsource + dvsink + abs(op2.dvsource - dvsink))
 print dvz_load_mv
 alter iload dc=0
+
+* VCMZ UNDER THE HOLDS
+* The z2 hold and the preset's level resistor carry up to about 10 uA either way.
+alter iloadz dc=10u
+op
+let dvcmzsource = abs(v(vcmz) - op1.vcmz_v)
+alter iloadz dc=-10u
+op
+let dvcmzsink = abs(v(vcmz) - op1.vcmz_v)
+let dvcmz_load_mv = 500 * (op4.dvcmzsource + dvcmzsink + abs(op4.dvcmzsource - dvcmzsink))
+print dvcmz_load_mv
+alter iloadz dc=0
 
 * HOLD RELEASE
 * EN rising drops the 5 uA hold load within 10 ns. Ringing of VZPRE after the step shows the buffer margin.

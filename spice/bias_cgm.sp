@@ -16,8 +16,18 @@ xn3 pc na vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xp3 pc pc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * START-UP
-* The pull-up is long so that it draws a fraction of a microampere once the core runs.
-xs1 st vss vdd vdd sg13_hv_pmos w=0.3u l=100u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* The pull-up is 100 um long, ten units in series, so that it draws a fraction of a
+* microampere once the core runs.
+xs1a s1 vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1b s2 vss s1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1c s3 vss s2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1d s4 vss s3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1e s5 vss s4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1f s6 vss s5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1g s7 vss s6 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1h s8 vss s7 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1i s9 vss s8 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1j st vss s9 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xs2 st na vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs3 pg st na vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -43,6 +53,18 @@ cwpg pg vss 10f
 cwpc pc vss 10f
 cwna na vss 3f
 cwst st vss 2f
+cwns ns vss 3f
+cwpa pa vss 2f
+cwpb pb vss 2f
+cws1 s1 vss 1f
+cws2 s2 vss 1f
+cws3 s3 vss 1f
+cws4 s4 vss 1f
+cws5 s5 vss 1f
+cws6 s6 vss 1f
+cws7 s7 vss 1f
+cws8 s8 vss 1f
+cws9 s9 vss 1f
 cwib1 ib1 vss 20f
 cwib2 ib2 vss 20f
 cwib3 ib3 vss 20f

@@ -1,3 +1,20 @@
+* vcm_follower
+* Two-stage follower. It sources up to 20 uA and sinks far more, for the EN-low holds.
+* The feedback gate is a port of its own, so that a bench can break the loop there.
+.subckt vcm_follower vdd vss pb in fb out
+xt t pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 2 uA tail
+xa a fb t t sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; bulk on source for headroom at ss
+xb b in t t sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xna a a vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb b a vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xno out b vss vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; twenty times xnb, so no systematic offset
+xpo out pb vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; 20 uA, above the most a VDIBA output can pull from a hold
+xrc b c vss rppd w=0.5u l=57u b=0                                                         ; nulling resistor, about 30 kOhm
+xcc c out cap_cmim w=36.5u l=36.5u                                                        ; 2 pF Miller, for C2 behind the z2 hold
+cwa a vss 2f
+cwb b vss 2f
+.ends
+
 .subckt vcm_ref vdd vss ib vcm vcmz vzpre
 
 * VCM DIVIDER
@@ -35,28 +52,9 @@ xmz zref zref vss vss sg13_hv_nmos w=7.5u l=8u ng=1 as=2.55p ad=2.55p ps=15.68u 
 xnb pb zref vss vss sg13_hv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 2 uA copy of ib
 xpb pb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* VCMZ BUFFER
-* Two-stage follower. It sources up to 20 uA and sinks far more, for the EN-low holds.
-xt1 t1 pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 2 uA tail
-xa1 a1 vcmz t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; bulk on source for headroom at ss
-xb1 b1 zref t1 t1 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xna1 a1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnb1 b1 a1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno1 vcmz b1 vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; twenty times xnb1, so no systematic offset
-xpo1 vcmz pb vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; 20 uA, above the most a VDIBA output can pull from a hold
-xrc1 b1 c1 vss rppd w=0.5u l=57u b=0                                                        ; nulling resistor, about 30 kOhm
-xcc1 c1 vcmz cap_cmim w=26u l=26u                                                           ; 1 pF Miller
-
-* VZPRE BUFFER
-xt2 t2 pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa2 a2 vzpre t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xb2 b2 ib t2 t2 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xna2 a2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnb2 b2 a2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno2 vzpre b2 vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xpo2 vzpre pb vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xrc2 b2 c2 vss rppd w=0.5u l=57u b=0
-xcc2 c2 vzpre cap_cmim w=26u l=26u
+* FOLLOWERS
+xfz vdd vss pb zref vcmz vcmz vcm_follower
+xfp vdd vss pb ib vzpre vzpre vcm_follower
 
 * WIRES
 cwvcm vcm vss 20f
@@ -65,8 +63,4 @@ cwvzpre vzpre vss 20f
 cwib ib vss 5f
 cwzref zref vss 3f
 cwpb pb vss 5f
-cwa1 a1 vss 2f
-cwb1 b1 vss 2f
-cwa2 a2 vss 2f
-cwb2 b2 vss 2f
 .ends

@@ -4,7 +4,7 @@
 * BIAS
 xnb ib ib vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 5 uA reference diode
 xnbp vbp ib vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 5 uA into the PMOS reference
-xpb vbp vbp vdd vdd sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; Vov about 0.25 V at 5 uA
+xpb vbp vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; Vov about 0.25 V at 5 uA
 xnbc vcp ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xpbc vcp vcp vdd vdd sg13_hv_pmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; mirror Vsd about 0.35 V under the cascodes
 xpbn vcn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -13,7 +13,9 @@ xnbn vcn vcn vss vss sg13_hv_nmos w=1u l=4.8u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * TRANSCONDUCTOR
 xmia pga p sa vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; Vov about 0.14 V so the tails keep 0.15 V at ss_cold
 xmib pgb n sb vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrdeg sa sb vss rppd w=1u l=103u b=5 ; R_DEG about 160 kOhm, sets gm with B
+xrdha sa da vss rhigh w=1u l=9.5u b=0 ; rhigh at -2300 ppm/K takes out the fall of beta gm with temperature
+xrdeg da db vss rppd w=1u l=84.5u b=5 ; R_DEG about 160 kOhm with both rhigh ends, sets gm with B
+xrdhb db sb vss rhigh w=1u l=9.5u b=0
 xmta sa ib vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 10 uA tail
 xmtb sb ib vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
@@ -33,10 +35,6 @@ xmnd nds nmd vss vss sg13_hv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68
 xmncd nmd vcn nds vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmno nos nmd vss vss sg13_hv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xmnco z vcn nos vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-cwz z vss 20f
-cwnmd nmd vss 3f
-cwpga pga vss 3f
-cwpgb pgb vss 3f
 
 * BUFFER INPUT
 * z and vcmz are shifted up by matched PMOS followers, so z sees one gate only.
@@ -54,13 +52,9 @@ xmla ya ya vdd vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmlb vx ya vdd vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; short devices keep the vx node near 30 fF
 xrf vx ws vss rppd w=0.5u l=52u b=3 ; R_F, same width as R_A so the ratio tracks
 xcf vx ws cap_cmim w=3u l=3u ; cancels the feedback pole of R_F with the vx node
-cwfz fz vss 3f
-cwfr fr vss 3f
-cwvx vx vss 3f
 
 * The feedback returns through its own sense port ws, tied to w at the top, so a bench can
 * break the loop there.
-cwws ws vss 3f
 
 * OPAMP
 xmo1 dd vx so vss sg13_hv_nmos w=2u l=1.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vov near 0.4 V, slew 20 uA against 3 uA into the 1 pF
@@ -70,7 +64,7 @@ xmld dd dd vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmlo gp dd vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * CLASS AB CONTROL
-xmsf gp vbp vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 10 uA into the floating pair
+xmsf gp vbp vdd vdd sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 10 uA into the floating pair
 xmkf gn ib vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmfp gn vfp gp vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmfn gp vfn gn vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,14 +74,11 @@ xmbpk vfp ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmbn1 n2 n2 vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1/20 of the output NMOS
 xmbn2 vfn vfn n2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbns vfn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-cwgp gp vss 3f
-cwgn gn vss 3f
 
 * OUTPUT
 xmop w gp vdd vdd sg13_hv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; about 50 uA quiescent
 xmon w gn vss vss sg13_hv_nmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xcc w gp cap_cmim w=28u l=28u ; 1.2 pF, loop crossover near 5 MHz with the 10 pF load
-cww w vss 20f
 
 * R_M
 xmr1a rm vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,0 +1,1 @@
+* a netlist cut off before its first subcircuit

@@ -1,0 +1,2 @@
+.subckt range_truncated vdd vss in out
+xn1 out in vss vss sg13_hv_nmos w=2u l=1u

@@ -21,6 +21,17 @@ Figures here are schematic simulations at the corner named.
   through gate capacitance and gave an output resistance of 2.9 kOhm. The copies now take
   their own stiff VCMZ and V_C.
 - An ngspice vector named `lt` is parsed as an operator and was renamed.
+- With C2 behind the z2 hold and 10 uA drawn, the VCMZ follower had 57.8 degrees of margin
+  at ff_hot (61.3 at tt, 64.3 at ss_cold). C2 sits behind about 3.3 kOhm of hold switch,
+  which puts a pole near 5 MHz while the output device runs at reduced current. A 2 pF
+  Miller capacitor in place of 1 pF gives 76.6 to 83.4 degrees (follower bench, the three
+  corners).
+- The bias bench stopped with a time step too small during the fast ramp at reltol 1e-3,
+  because the nine nodes inside the ten-unit start-up stack had only junction capacitance.
+  At reltol 1e-4 the slow ramp stopped at the crossings ss_bcs and ff_wcs, where the core
+  snaps from off to 40 uA in about 0.2 us. 1 fF of wire load on each stack node, 2 to 3 fF
+  on ns, pa and pb, a 100 ns step limit on the slow ramp and 10 pF of pin decoupling in the
+  bench cured them.
 - The rm_return servo had 60.2 degrees of margin at ss_cold with 3 pF of compensation. With
   4 pF it has 65.8 degrees.
 
@@ -89,8 +100,28 @@ Figures here are schematic simulations at the corner named.
   by 0.12 V and the envelope overshot by 20%. The detector outputs are now tied while EN is
   low, so they release at the balanced level, and the start-up approaches from below.
 
+- The detector's mismatch was 9.25 mV one sigma, 1.85% of the setpoint (8 samples at tt).
+  The level loop's offset appears about twice in y and the load diodes' offset directly in
+  det - rep, about 6 and 5 mV. Larger devices at the same W/L and a re-trimmed null bring it
+  to 3.8 mV at each corner.
+- The slicer bench counted a high level at the start of its window as an edge, which gave
+  4 edges in place of 3 on a shifted window. It now counts edges only.
+
 ## Top level and measurement
 
+- The first complete trim run at tt (old preset, code 16 proposed and chosen) held the code
+  at 1.030 and 1.050 MHz at -40 C (3.0 and 3.6 V) and 0.959 and 0.977 MHz at 85 C, 4.99%
+  against the 4% row. A block deck of VDIBA1 with the real bias showed beta gm falling 5.9%
+  from -40 to 85 C, gm by 3.2% (rppd's +170 ppm/K and the pair's 2/gm share) and beta by
+  2.7% (the 2/gm share of the buffer pair in R_A + 2/gm). About 17% of R_DEG is now rhigh,
+  whose -2300 ppm/K cancels the fall, in two halves at the ends of the rppd so the pair stays
+  symmetric. beta gm then moves by 0.2% over temperature, and the whole circuit by -1.25% to
+  +1.2% at tt. The rhigh adds about 0.4 degrees of lag to gm at 1 MHz, which R_S (9 to 10.8
+  um) takes back. At the process corners rhigh spreads more than rppd, and gm at code 16 moves
+  by -4.8% at ss_cold and +4.6% at ff_hot (block deck), inside the trim's reach.
+  The trim run at tt with this change (old preset, code 16 proposed and chosen) held the code
+  at 1.000 and 1.019 MHz at -40 C and 0.976 and 0.995 MHz at 85 C, 2.38% at worst, and the
+  quadrature error at code 16 read 0.02 degrees.
 - With C1 = C2 = 4 pF the whole circuit ran at 1.0285 MHz with 0.47 dB of balance at tt.
   z1 carries more parasitic capacitance than z2 (R_M, the return, the hold) and VDIBA1's
   lag is not cancelled. C1 = 3.9 pF and C2 = 4.35 pF give 1.0008 MHz and 0.02 dB.
@@ -104,6 +135,62 @@ Figures here are schematic simulations at the corner named.
   Only periods that start after EN count now.
 - The agc bench named the amplifier input that the preset change removed, and the agcloop
   bench left VZPRE floating. Both benches were brought in line.
+
+## Drawn core
+
+- The R_M rows were chains of six 8 um fingers, which left N+ up to 26.83 um from a
+  substrate tie. The kit's DRC deck reported nothing, and our rule script found two places
+  past the 20 um of LU.b. A tie after every three fingers brings the farthest N+ to 14.27 um.
+- Each straight resistor segment adds its contact heads, so the first strings measured 1.3%
+  (R_DEG), 2.0% (R_F) and 2.6% (R_A) above the schematic in res_typ. A string of 15 segments
+  of 13.755 um then failed LVS on length (211.54 um in the schematic, 206.32 um drawn). The
+  segments are now sized so that each string has the schematic's resistance, and the R_F to
+  R_A ratio is 0.25% off.
+- With Sparse 1.3, 1 us of the buffer transient on the extracted core took 252 s, nearly all
+  of it factoring the matrix. KLU took 33 s with the same phase margin.
+- The buffer's margin fell from 63.3 degrees on the schematic to 60.17 extracted at ss_cold.
+  Moving xmsf beside xmop cut the wiring on gp from 57 to 46 fF, which gives 60.66 degrees.
+  The vx node costs 1.9 degrees for each 11.5 fF, so it is kept short.
+
+## Simulation cost
+
+We measured on the circuit of commit 43fc25e (old preset), with the osc deck of the sign-off
+run cut to 80 us and `rusage all` added, run by hand at ss_cold on one thread:
+
+| Solver | CPU time (s) | Time points (rejected) | Iterations | Factor time (s) | Load time (s) |
+|---|---|---|---|---|---|
+| Sparse 1.3, gear, reltol 1e-4 | 306 | 16912 (3143) | 57800 | 172 | 112 |
+| KLU, gear, reltol 1e-4 | 86 | 16907 (3147) | 58205 | 7 | 71 |
+
+Both runs take the same steps. Sparse spent more than half its time refactoring, which is
+why ss_cold cost three times tt. With KLU the time goes into evaluating the PSP models
+(about 1.5 ms an iteration), and ss_cold costs the same as tt.
+
+Whole osc runs (200 us at code 16, plus the 3.6 V point of the own row) on the same circuit,
+`signoff sim ... osc --corner C` with the options changed in a copy of the configuration:
+
+| Options | Corner | Freq (MHz) | THD VO1, VO2 (%) | Quadrature (deg) | CPU (s) |
+|---|---|---|---|---|---|
+| gear 1e-4, Sparse | tt | 1.0008 | 0.30682, 0.37614 | 0.27672 | 760 |
+| gear 1e-4, KLU | tt | 1.0008 | 0.3069, 0.37616 | 0.2767 | 670 |
+| gear 1e-4, Sparse | ss_cold | 0.84139 | 0.33442, 0.39454 | 0.06571 | 2165 |
+| gear 1e-4, KLU | ss_cold | 0.8414 | 0.33445, 0.39448 | 0.065868 | 685 |
+
+KLU moves THD by under 0.0001 points, frequency by 0.001% and quadrature by 0.0002
+degrees, well inside our bar of 0.02 points, 0.05% and 0.05 degrees, so it was kept. The
+CPU times were taken with other runs sharing the machine and compare only roughly.
+
+Two cheaper settings were tried and dropped:
+
+- reltol 1e-3 with KLU halved the time points and moved the figures by under 0.003 points
+  of THD at tt and ss_cold, but the 3.6 V runs at tt and at ss_cold stopped with a time step
+  too small at node a of the slicer. The same deck with Sparse ran through, so the pairing
+  of the looser tolerance with KLU is fragile, and we kept reltol 1e-4.
+- A maximum step of 20 ns in place of 10 ns stopped with a time step too small at tt and
+  at ss_cold.
+
+Runs were cut instead. The amplitude at 160 us is within 0.2% of its 200 us value at tt and
+ss_cold, and THD within 0.004 points, so the trim runs stop at 160 us.
 
 ## Open failures
 
