@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: test unit signoff sim bench lock clean layout rules
+.PHONY: test unit signoff sim bench lock clean layout rules extracted
 
 test: unit rules signoff
 
@@ -13,6 +13,7 @@ unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/trim_test.tcl
 	tclsh tests/range_test.tcl
+	tclsh tests/merge_test.tcl
 
 # SIGN-OFF ON EVERY CONFIGURATION
 # The pending list is printed whatever the verdict, and the verdict sets the exit code.
@@ -39,6 +40,12 @@ lock:
 # DRAWN CORE
 layout:
 	$(PYTHON_EXE) layout/vdiba.py
+
+# Magic's netlist has one transistor for every finger, which triples the cost of a
+# whole-circuit run. This copy merges parallel fingers and keeps every extracted capacitor.
+extracted: layout
+	signoff extract signoff/vdiba.toml vdiba
+	tclsh scripts/merge_fingers.tcl build/extracted/vdiba.spice build/extracted/vdiba_merged.spice
 
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/vdiba.gds

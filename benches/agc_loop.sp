@@ -1,5 +1,5 @@
 amplitude loop settling around an envelope stand-in of the oscillator
-.param vcmv={0.58*vdd} ten=10u
+.param vcmv={0.58*vdd} ten=40u
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -42,28 +42,34 @@ bvo vo1src 0 v = {vcmv} + (time < {ten} ? 0 : v(a) * sin(2 * pi * 1meg * (time -
 rvo vo1src vo1 1k
 cvo vo1 0 0.1p
 
-xdet vdd 0 ib5 vo1 vcm vset en det rep peak_det
-xagc vdd 0 ib6 det rep en vcmz vzpre vc agc_int
+xdet vdd 0 ib5 vo1 vcm vset enint det rep peak_det
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xpre vdd 0 ib6 en t4 t3 t2 t1 t0 vcmz vzpre vc r rb rb act enint preset
+xagc vdd 0 ib6 det rep enint vcmz r vc agc_int
 cwdet det 0 20f
 cwrep rep 0 20f
 cvc vc 0 80f
 
 .control
 set num_threads=1
-tran 5n 140u 0 5n
+tran 5n 170u 0 5n
 
 * PRESET
-meas tran vc_preset_v find v(vc) at=9u
-meas tran gmpre find v(gm) at=9u
-meas tran geqpre find v(geq) at=9u
+meas tran vc_preset_v find v(vc) at=39u
+meas tran gmpre find v(gm) at=39u
+meas tran geqpre find v(geq) at=39u
 let preset_ratio = gmpre / geqpre
 print preset_ratio
 
 * SETTLED STATE
-meas tran afin avg v(a) from=125u to=140u
-meas tran vcavg avg v(vc) from=125u to=140u
-meas tran vcmax max v(vc) from=136u to=140u
-meas tran vcmin min v(vc) from=136u to=140u
+meas tran afin avg v(a) from=155u to=170u
+meas tran vcavg avg v(vc) from=155u to=170u
+meas tran vcmax max v(vc) from=166u to=170u
+meas tran vcmin min v(vc) from=166u to=170u
 let a_final_v = afin
 let vc_final_v = vcavg
 let vc_ripple_mv = (vcmax - vcmin) * 1000
@@ -74,13 +80,13 @@ print a_final_v vc_final_v vc_ripple_mv
 let anorm = v(a) / afin
 let t90 = 0
 meas tran t90 when anorm=0.9 rise=last
-meas tran amax max v(a) from=10u to=140u
-meas tran amin min v(a) from=10u to=140u
+meas tran amax max v(a) from=40u to=170u
+meas tran amin min v(a) from=40u to=170u
 let overshoot_pct = (amax / afin - 1) * 100
 let a_min_v = amin
 print overshoot_pct a_min_v
-if t90 > 10u
-  let settle_us = (t90 - 10u) * 1e6
+if t90 > 40u
+  let settle_us = (t90 - 40u) * 1e6
   print settle_us
 end
 .endc

@@ -5,14 +5,14 @@ Livquad start-up from EN at code 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd)
+save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd) i(vddd)
 alterparam b4=0
 reset
 tran 2n 140u 0 10n
 let vo1d = v(vo1) - v(vcm)
 let vo2d = v(vo2) - v(vcm)
 let enh = v(en) - v(en_ref)
-let idd = -i(vdd)
+let idd = -i(vdd) - i(vddd)
 wrdata osc.dat vo1d vo2d enh idd
 .endc
 .end

@@ -191,6 +191,13 @@ foreach temp {-40 85} {
 run_batch $held
 set worst [trim::held [lmap name $held {measure $name osc}] $target]
 
+# The integrator's output device needs about 0.3 V under VDD.
+set headroom 1e99
+foreach name $held {
+    regexp {_(\d)p(\d)$} $name -> volts tenths
+    set headroom [expr {min($headroom, $volts + $tenths / 10.0 - [dict get $results $name vc_v])}]
+}
+
 set chosen [dict get $results code_$best]
 foreach {figure value} [list \
         code $best proposal $proposal \
@@ -207,6 +214,7 @@ foreach {figure value} [list \
         held_balance_db [dict get $worst balance] \
         vc_v [dict get $chosen vc_v] \
         held_vc_min_v [dict get $worst vc_low] \
-        held_vc_max_v [dict get $worst vc_high]] {
+        held_vc_max_v [dict get $worst vc_high] \
+        held_vc_headroom_v $headroom] {
     puts [format "%s = %.6g" $figure $value]
 }

@@ -128,3 +128,107 @@ Second reading
        C2 4.35 pF, which put the whole circuit at 1.0008 MHz with 0.02 dB of balance at tt.
        The model, which must carry both lags, is not built yet.
      - rows main_tt and balance
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read against the specification and the plan, with start-up cases
+worked by hand and with a small envelope model (d ln A/dt = -e w0 / 2, where e is the relative
+error of G_M from equilibrium). Start-up and overshoot hold only for a preset between 0 and
++15% of the equilibrium conductance at the lowest loop gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The V_C preset went as 1/R but not as the code, while the equilibrium goes as
+       B(code)/R, so the +6.5% preset became +41% at code 0 and -18% at code 31.
+     - serious
+     - I_T of the replica comes from a copy of VDIBA1's output mirror with its own trim bank,
+       so the preset follows B(code) within 3%.
+     - preset bench (G_pre/G_eq at codes 0, 16 and 31, own rows preset_code0, preset_code16,
+       preset_code31); own rows start_code0, start_code31, overshoot_code0, overshoot_code31
+   * - 11
+     - The replica's mismatch is about 10% one sigma (single R_M units, preset mirror, servo
+       and followers), which matches the quad samples that stop or restart.
+     - serious
+     - Not fixed. The closed-loop preset of finding 15 was meant to replace the replica.
+     - row quad with mismatch (pending); own row preset_mismatch (8 samples at tt)
+   * - 12
+     - The slope servo of the preset has a margin near zero around 7.5 MHz, and no bench
+       covers it.
+     - serious
+     - A broken-loop bench now covers it and confirms the fault (-3.6 degrees at tt). Slower
+       servos reached 62 to 71 degrees but broke start-up, because the amplifier's loop through
+       the VCMZ unit has the wrong sign on its own. Not fixed.
+     - own row preset_servo_pm (pending, three attempts in the design notes)
+   * - 13
+     - VSET sank 2 uA through the detector's level shift, so a 10 kOhm source cost 4% of
+       amplitude and the level pair ran unbalanced.
+     - moderate
+     - VSET drives gates only, through a buffer with a level loop fed from the bias. The
+       fixture feeds VSET through 100 kOhm.
+     - amplitude rows at every corner; own rows detector_error, detector_error_mismatch,
+       detector_vset_pm, detector_level_pm
+   * - 14
+     - Several devices lay outside the hv model's range (16 um in agc_int, 100 um in
+       bias_cgm, 40 um fingers in vcm_ref, 12 um fingers in vdiba).
+     - moderate
+     - Long devices are series stacks of repeated instances and wide ones take more fingers.
+     - tests/range_test.tcl in make test, with a known-answer case that must fail
+   * - 15
+     - VDIBA1's own gm1 mismatch (about 2.6% one sigma) is outside any replica, so three sigma
+       of G_pre/G_eq is wider than the window.
+     - serious
+     - The preset closed around the core (the z1 hold stepped between two levels, the hold
+       current demodulated into the integrator) was drawn in full, but every transistor-level
+       version stopped ngspice with a time step too small at the window edges. Not fixed.
+     - row quad with mismatch (pending); own row preset_mismatch
+   * - 16
+     - A preset whose loops are off while EN is high starts from its off state at a restart,
+       and a TRIM change shortly before EN leaves the preset unsettled.
+     - serious
+     - The replica runs whatever EN does, so a restart starts from the running V_C. The
+       README states the EN-low and TRIM-to-EN times that the benches use.
+     - own rows restart_startup, overshoot_restart, trim_step_up_startup,
+       trim_step_up_overshoot, trim_step_down_startup, trim_step_down_overshoot
+   * - 17
+     - A start-up gear cannot save the underdamped side, and an RC one-shot gives a restart
+       no gear.
+     - serious
+     - No gear is used.
+     - rows overshoot and overshoot_restart
+   * - 18
+     - With EN tied high at power-up the holds, the detector reset and the preset never act.
+     - serious
+     - An internal enable, EN and a power-on delay of about 30 us after the bias starts,
+       drives the holds, the detector reset and the preset.
+     - poweren bench (supply ramped with EN high), own rows poweren_startup and
+       poweren_overshoot
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The first complete trim run held code 16 within 4.99% of 1.00 MHz over -40 to 85 C and
+       3.0 to 3.6 V, against 4%. beta gm fell 5.9% from cold to hot (rppd's +170 ppm/K and the
+       2/gm shares of the pair and the buffer).
+     - serious
+     - About 17% of R_DEG is rhigh (-2300 ppm/K), in two halves at the ends of the rppd. R_S
+       grew from 9 to 10.8 um to take back the lag that rhigh adds to gm.
+     - row trim_held (2.38% at tt in the run of the design notes)

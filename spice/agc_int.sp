@@ -1,5 +1,5 @@
 * agc_int
-.subckt agc_int vdd vss ib det rep en vcmz vzpre vc
+.subckt agc_int vdd vss ib det rep en vcmz r vc
 
 * BIAS
 xmb0 ib ib vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; 5 uA diode
@@ -28,12 +28,18 @@ xmps m pr vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 xmti ti pb vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 0.25 uA tail
 xmi1 id det ti ti sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; gm near 0.65 uS
 xmi2 ir gr ti ti sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmid id id vss vss sg13_hv_nmos w=10u l=16u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmir ir ir vss vss sg13_hv_nmos w=10u l=16u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmxs x ir vss vss sg13_hv_nmos w=3.3u l=16u as=1.12p ad=1.12p ps=7.28u pd=7.28u  ; 1:3 sets the integral gain near 1.7e4 /s, long for DIBL
-xmxd xa id vss vss sg13_hv_nmos w=3.3u l=16u as=1.12p ad=1.12p ps=7.28u pd=7.28u
-xmxa xa xa vdd vdd sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; long, since its Vsd differs from xmxb by 1.6 V
-xmxb x xa vdd vdd sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmida id id ida vss sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; 16 um long as two 8 um units
+xmidb ida id vss vss sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmira ir ir ira vss sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmirb ira ir vss vss sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmxsa x ir xsa vss sg13_hv_nmos w=3.3u l=8u as=1.12p ad=1.12p ps=7.28u pd=7.28u     ; 1:3 sets the integral gain near 1.7e4 /s, long for DIBL
+xmxsb xsa ir vss vss sg13_hv_nmos w=3.3u l=8u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+xmxda xa id xda vss sg13_hv_nmos w=3.3u l=8u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+xmxdb xda id vss vss sg13_hv_nmos w=3.3u l=8u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+xmxaa xa xa xaa vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; long, since its Vsd differs from xmxb by 1.6 V
+xmxab xaa xa vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxba x xa xba vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxbb xba xa vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INTEGRATOR NETWORK
 xci x m cap_cmim w=81.6u l=81.6u                                                  ; 10 pF
@@ -51,34 +57,11 @@ xma6 vc pb vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xcc o1 oc cap_cmim w=36.5u l=36.5u                                                ; 2 pF Miller
 xrc oc vc vss rppd w=0.5u l=48.5u b=1                                             ; 50 kOhm moves the zero to the left
 
-* PRESET
-* Two R_M units at VCMZ and VZPRE see the same mirrored current, less I_T for the unit at
-* VCMZ. The amplifier sets V_C for VCMZ on that unit and the slope servo holds the other at
-* VZPRE, so G_M (VZPRE - VCMZ) = 4 I_T. Both I_T and VZPRE - VCMZ come from the bias, so
-* the preset conductance goes as 1/R of rppd, like the transconductors, and the square-law
-* offset of the units cancels.
-xmr1 r vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; R_M unit at VCMZ
-xmr2 r r vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr1b rb vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; R_M unit at VZPRE
-xmr2b rb rb vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt r ib vss vss sg13_hv_nmos w=1.55u l=8u as=0.527p ad=0.527p ps=4.78u pd=4.78u     ; I_T, sets the preset about 7% above equilibrium
-xmma r pm vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=85.4u pd=45.52u   ; matched pair, their mismatch is a share of I_T
-xmmb rb pm vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=85.4u pd=45.52u
-xmmd pm pm vdd vdd sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmmn pm so vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* SLOPE SERVO
-* A PMOS pair suits the 1 V input level; its output drives the NMOS under the mirror diode.
-xmst st pb vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 2 uA tail
-xmsa sa vzpre st st sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsb so rb st st sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsla sa sa vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmslb so sa vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcs so vss cap_cmim w=25.8u l=25.8u                                               ; 1 pF dominant pole
-
+* PRESET SWITCHING
 * While EN is low the amplifier's inverting gate moves from the summing node to the VCMZ
-* unit and the summing node is held at VCMZ. The amplifier then servoes V_C directly,
-* and at release both gates sit at VCMZ, so V_C starts from the preset without a step.
+* unit of the preset and the summing node is held at VCMZ. The amplifier then servoes V_C
+* directly, and at release both gates sit at VCMZ, so V_C starts from the preset without
+* a step.
 xmg1 ng en x vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg2 ng enb r vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmv3 x enb vcmz vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -88,9 +71,5 @@ cwvc vc vss 20f
 cwx x vss 5f
 cwm m vss 5f
 cwgr gr vss 3f
-cwr r vss 3f
-cwrb rb vss 3f
-cwpm pm vss 5f
-cwso so vss 3f
 cwng ng vss 3f
 .ends

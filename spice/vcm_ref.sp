@@ -45,7 +45,8 @@ xcvb vcm vss cap_cmim w=37u l=37u    ; 2.1 pF
 
 * Z REFERENCES
 * ib through R_Z into the diode, so VZPRE sits 0.12 V above VCMZ. L matches the R_M devices.
-xrz ib zref vss rppd w=0.5u l=46u b=0                                                       ; R_Z, about 24 kOhm
+xrza ib zr vss rhigh w=0.5u l=1.35u b=0                                                      ; rhigh share as in R_DEG, so the preset tracks gm over corners
+xrz zr zref vss rppd w=0.5u l=38.2u b=0                                                     ; R_Z, about 24 kOhm with xrza
 xmz zref zref vss vss sg13_hv_nmos w=7.5u l=8u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u     ; V_T + 0.32 V at 5 uA
 
 * BUFFER BIAS

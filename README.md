@@ -26,6 +26,8 @@ frequency meter.
                                                                +-> slicer -> FOUT (VDDD)
  bias_cgm: seven 5 uA legs      vcm_ref: VCM = 0.58 VDD, VCMZ = V_T + 0.32 V, VZPRE
  trim_bank (one per VDIBA): TRIM[4:3] thermometer output legs, TRIM[2:0] binary diode legs
+ preset: internal enable (EN and a power-on delay), V_C preset from an R_M replica whose
+         current follows the code through its own trim bank
 ```
 
 Each VDIBA gives i_z = gm (v_p - v_n) and w = VCM - 3 (v_z - VCMZ). The characteristic

@@ -15,7 +15,7 @@ Each run was made as
 signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/repairs/cross_CROSSING_BENCH
 ```
 
-on the schematics, one sample, without mismatch.
+on the schematics, one sample, without mismatch. These runs were made before R_DEG and R_Z took their rhigh ends and before the preset became a block of its own, so they stand for the earlier netlists and are to be run again.
 
 ## Results
 

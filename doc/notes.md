@@ -190,17 +190,51 @@ Two cheaper settings were tried and dropped:
   at ss_cold.
 
 Runs were cut instead. The amplitude at 160 us is within 0.2% of its 200 us value at tt and
-ss_cold, and THD within 0.004 points, so the trim runs stop at 160 us.
+ss_cold, and THD within 0.004 points, so osc and the trim runs stop at 160 us.
+
+## Preset and start-up
+
+- The closed-loop preset of the plan (the z1 hold stepped between two levels, the hold
+  current demodulated into the integrator) was drawn in full: a power-on delay, hold levels,
+  a clock, a hold amplifier with current copies, a demodulator and an offset null. Its first
+  clock compared a ramp with a level that its own comparator switched and stopped ngspice
+  with a time step too small at 17 us. A starved ring oscillator replaced it, but every
+  version of the window logic still stopped within a few clock periods, always at a window
+  edge, with reltol 1e-4, vntol 1e-5, maxord 2, Sparse, steering pairs and transmission
+  gates alike. It ran only with behavioural window signals, which the IP may not use. The
+  draft was set aside and is not in spice/.
+- Returning the switched 5 uA of the hold levels into VCMZ glitched it by up to 50 mV at each
+  clock edge. Static levels at VCMZ plus and minus I R cured it (closed-loop draft).
+- At power-up z1 starts at 0 V, VO2 goes to the rail, and VDIBA1 out-pulls an 8 uA hold for
+  about 12 us. Catch transistors on z1 left it at 0.36 V. Pulling V_C to the top while the
+  summing node is held at VCMZ releases z1 at 14.5 us without wind-up.
+- The replica preset now takes I_T from a copy of VDIBA1's output mirror with its own trim
+  bank, so the preset goes as B(code) like the equilibrium, within 3% over the codes. The
+  level came out 36% high at first, and I_T was cut from a 4 um to a 3.1 um device.
+- The slope servo of the replica has -3.6 degrees of margin at tt, -16.1 at ss_cold and +2.6
+  at ff_hot (presetpm bench), as the review predicted. Three attempts: 1 uA with 12 pF gave
+  62 to 64 degrees, but V_C ran off at power-up and code 0 overshot by 197%. A strong-inversion
+  pair at 4 uA with 12 pF gave 69 to 71 degrees, but code 0 clipped for the whole run and the
+  restart overshot by 222%. The amplifier's own loop through the VCMZ unit has the wrong sign
+  on its own, so the servo has to stay faster than it. The first cut keeps the fast servo.
+- The growth-rate reading of the preset bench depends on how V_C is held when EN rises. A
+  100 Ohm clamp into 10 nF lagged V_C and read 1.079 where 5 Ohm into 2 nF read 1.019. VO1
+  sits 0.07 to 0.11 V off VCM at code 0, so the zero crossings are taken on the signal with
+  its mean removed.
+
+- The rhigh in R_DEG moved gm at the process corners (-4.8% at ss_cold, +4.6% at ff_hot)
+  while the replica's conductance went as 1/R of pure rppd, so the preset sank to 0.987 of
+  equilibrium at ff_hot, and osc there overshot by 43% (full sign-off run before the fix,
+  build/pre). R_Z in vcm_ref, which sets VZPRE - VCMZ, now carries the same rhigh share at
+  its end, and I_T went from 3.1 to 3.3 um. The preset bench then reads 1.064, 0.998 and 1.072
+  of equilibrium at code 16 at tt, ss_cold and ff_hot, and osc at ff_hot overshoots by 0.003%.
+- Code 0 stays about 6% under code 16 (0.938 at tt, 0.952 at ss_cold), and code 0 at ss_cold
+  overshoots by 17%. Code 31 reads 1.03 at ff_hot by the preset bench, yet its start
+  overshoots by 29% there. Both stand open.
 
 ## Open failures
 
-- With the kit's mismatch (8 fixed seeds) 6 of the 24 quad samples stop or restart too late
-  to be measured, and two more at tt are still restarting at the end of the run. The preset conductance is set by I_T, about 1 uA, against two
-  mirrored currents near 9 uA, so 1% between the two PMOS of the preset mirror moves the
-  preset by about 10%, twice what the loop tolerates. The samples that kept running read
-  0.03 to 0.74 degrees of quadrature error at tt. Not fixed yet.
-- The preset does not follow the trim code. At code 0 the start is overdamped and takes
-  77 us at tt, at code 31 it is underdamped and does not settle within the run. The trim
-  search, which runs codes 0 to 31, fails for the same reason. Not fixed yet.
-- At code 31 and tt, VO2 collapsed to 3 mVpp while VO1 kept 1.18 Vpp (start31 bench). Not
-  analysed yet.
+- With the kit's mismatch the replica preset does not hold every sample inside the window.
+  Of 8 quad samples at tt, 3 settle (0.42 to 1.02 degrees), 3 stop or restart late and 2
+  stop with a time step too small. The replica cannot see VDIBA1's own gm mismatch, and its
+  slope servo lacks margin.
