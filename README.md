@@ -37,34 +37,52 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 
 ## Results
 
-All figures are from the schematic (no drawn layout and no model yet), from the run of
-`signoff run signoff/livquad.toml` in `make test` on commit 8c07042 (a clean clone, `.ci/run` with an empty HOME, 2150 s). Rows not met stand in `signoff/pending` with their reasons.
+All figures are from the schematic (the drawn core is not yet in the whole circuit, and there
+is no model yet), from the clean CI run of commit 6767e2c (`.ci/run` with an empty HOME on
+a fresh clone). Rows not met stand in `signoff/pending` with their reasons. That run failed on
+one row that was not yet listed, agc_vc_ripple at ss_cold, which the pending list now holds;
+CI has not been run again since.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 1.0008 | 0.841 | 1.220 |
-| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.31 | 0.33 | 0.34 |
-| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.38 | 0.39 | 0.52 |
-| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 0.980, 0.978 | 0.934, 0.937 | 1.029, 1.020 |
-| balance | VO2 against VO1 (dB) | 0.5 | 0.02 | 0.03 | 0.08 |
-| startup | EN to 90% of final (us) | 60 | 24.5 | 23.2 | 17.6 |
-| overshoot | envelope overshoot (%) | 10 | 0.01 | 0.01 | 0.46 |
-| idd | supply current (mA) | 0.7 at tt | 0.555 | 0.445 | 0.715 |
+| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 1.0015 | 0.802 | 1.274 |
+| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.33 | 0.41 | 0.38 |
+| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.39 | 0.54 | 0.57 |
+| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.004, 0.998 | 0.996, 1.000 | 1.009, 0.994 |
+| balance | VO2 against VO1 (dB) | 0.5 | 0.05 | 0.04 | 0.13 |
+| startup | EN to 90% of final (us) | 60 | 31.4 | 31.8 | 23.1 |
+| overshoot | envelope overshoot (%) | 10 | 0.03 | 0.08 | 0.003 |
+| idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.569 | | |
 | quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
-| trim rows | trimmed frequency, held, amplitude, balance | see the specification | not met, see pending | not met | not met |
-| buffer_pm | buffer phase margin (deg) | 60 | 63.2 | 62.8 | 62.8 |
-| agc_pm | integrator amplifier phase margin (deg) | 60 | 94.9 | 100.1 | 90.5 |
-| bias_start | bias at 90% after a 10 us ramp (us) | 20 | 5.95 | 6.90 | 5.35 |
+| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.15 (code 16) | 0.69 (code 29) | 0.51 (code 1) |
+| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.30 | 2.80 | 2.83 |
+| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | 0.15 | -19.8 | 28.2 |
+| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.004, 0.998 | 0.999, 0.984 | 1.008, 1.011 |
+| balance_trimmed | (dB) | 0.5 | 0.05 | 0.13 | 0.02 |
+| buffer_pm | buffer phase margin (deg) | 60 | 63.7 | 63.3 | 63.3 |
+| agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.8 |
+| bias_start | bias at 90% after a 10 us ramp (us) | 20 | 6.09 | 6.99 | 5.53 |
+| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.990 to 1.007, 0.57, 0.11 | 0.975 to 1.002, 0.86, 0.21 | 1.004 to 1.016, 1.03, 0.08 |
+| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 4.6, 28.4 | 4.1, 29.6 | 23.1, 19.9 |
+| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.04, 0.03 | 17.0, 0.10 | 0.02, 29.0 |
+| restart_startup, overshoot_restart (own) | after EN low for 5 us (us, %) | 60, 10 | 27.4, 0.04 | 15.6, 0.09 | 23.9, 0.01 |
+| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 60.2, 0.12 | 65.1, 0.33 | 46.2, 0.02 |
+| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 0.938, 1.064, 1.055 | 0.952, 0.998, 1.046 | 1.044, 1.072, 1.028 |
+| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | 0.94 to 1.31 | | |
+| preset_servo_pm (own) | slope servo of the preset (deg) | 60 | -3.6 | -16.1 | 2.6 |
+| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.50, 0.54 | 0.16, 0.34 | 0.83, 0.57 |
+| amp_cold_high_supply (own) | VO1 at ss_cold and 3.6 V (Vpp) | 0.9 to 1.1 | | 0.997 | |
 | rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
-| restart_startup, overshoot_restart (own) | start-up (us) and overshoot (%) after an EN restart | 60, 10 | 18.5, 0.03 | 13.7, 8.3 | 16.0, 1.3 |
-| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 77.0, not settled | 75.7, 96.9 | 74.7, not settled |
-| amp_cold_high_supply (own) | VO1 amplitude at ss_cold and 3.6 V (Vpp) | 0.9 to 1.1 | | 0.940 | |
 | trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.704, 1.83 | 1.703, 1.84 | 1.704, 1.83 |
+| detector_error (own) | detector and replica error (mV) | 10 | 0.12 | 1.44 | -0.43 |
+| agc_loop_settle, agc_vc_ripple (own) | settling (us), V_C ripple (mV) | 40, 2 | 31.7, 0.71 | 34.3, 5.03 | 18.8, 0.78 |
+| vcmz_follower_pm, vzpre_follower_pm (own) | (deg) | 60 | 80.0, 98.8 | 83.4, 103.7 | 76.6, 94.9 |
 
-With mismatch, 6 of the 24 quad samples gave no value and two tt samples were still
-restarting (0.30 and 0.14 MHz). The other tt samples read 0.03 to 0.74 degrees.
-At code 16 without mismatch the error is 0.28 degrees at tt, 0.07 at ss_cold and 0.63 at
-ff_hot (osc bench).
+The slicer rows (8 edges, 34 to 37 ns, 50.0% duty, 30 to 35 mV of hysteresis), the detector
+margins (67 to 76 degrees) and bias_slow_start are met at every corner in the same run.
+The quadrature error at code 16 without mismatch is 0.04 degrees at tt, 0.41 at ss_cold and
+0.36 at ff_hot (osc bench); with mismatch 21 of 24 samples settle, reading 0.04 to 0.70
+degrees but 3.84 and 71 degrees in two of them.
 
 ## Ports
 
@@ -84,10 +102,15 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 
 ## Operation
 
+- The internal enable is EN and a power-on delay of about 30 us after the bias starts. The
+  holds, the detector reset and the preset act while it is low, so a part powered up with EN
+  tied high starts as from an EN edge (poweren bench, 46 to 65 us from the start of a 10 us
+  supply ramp).
 - After VDD is up, EN must stay low for at least 30 us while the bias, the references and
   the V_C preset settle. The benches ramp both supplies in 10 us and raise EN at 40 us.
-- TRIM may change only while EN is low. V_C is preset for the code in force at release, and
-  a code changed while running leaves V_C at the old conductance until the loop recovers.
+- EN low for 5 us is enough for a restart (restart bench).
+- TRIM may change only while EN is low, and EN may rise 15 us after the change (trimup and
+  trimdown benches, whose starts match those of codes 31 and 0 from power-up).
 - A frequency count (START of the meter) should come at least 60 us after EN rises.
 
 ## Tools
@@ -98,31 +121,73 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 - ngspice 45 with the kit's OSDI models, Tcl 8.6 and GNU make.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
+## Drawn core
+
+![vdiba layout](doc/vdiba_layout.png)
+
+One VDIBA with its R_M pair is drawn by `layout/vdiba.py` from the kit's PCells: a
+two-dimensional common-centroid input pair with dummies, the two output mirrors
+interdigitated and folded into two rows each, the degeneration resistor as a matched string
+(rhigh ends, rppd between) and the R_F and R_A string sharing one segment, with substrate and
+well ties, wired on Metal4 tracks and Metal5 trunks. `make layout` writes
+build/gds/vdiba.gds, which is not committed. Its own configuration, `signoff/vdiba.toml`,
+runs DRC, LVS and the buffer's phase margin on the extracted block, and
+`layout/rules.py` measures LU.b and the wide-metal spacing rules.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer phase margin, extracted (deg, at least 60) | 61.2 | 60.66 | 60.86 |
+| buffer phase margin, schematic (deg) | 63.7 | 63.3 | 63.3 |
+
+The block is 92.7 by 295.5 um (27395 um2) with 994 fF of extracted wiring. These figures are
+from `signoff run signoff/vdiba.toml` in the layout work (run build/layout2/run) and the
+schematic buffer bench of the full sign-off run build/pre.
+
+The whole circuit still runs the vdiba schematic (see `signoff/pending`, drawn_core). One
+comparison was made at tt on the circuit of the notes' trim work (old preset), osc for 160 us
+with the core as schematic, as extracted by Magic, and with the extracted fingers merged by
+`scripts/merge_fingers.tcl`:
+
+| Core | Frequency (MHz) | Quadrature (deg) | THD VO1, VO2 (%) | VO1, VO2 (Vpp) | CPU (s) |
+|---|---|---|---|---|---|
+| schematic | 1.0024 | 0.050 | 0.319, 0.384 | 0.980, 0.974 | 221 |
+| extracted | 1.0007 | 0.198 | 0.319, 0.374 | 0.980, 0.969 | 671 |
+| extracted, fingers merged | 1.0006 | 0.203 | 0.319, 0.374 | 0.980, 0.969 | 335 |
+
+The extracted core lowers the frequency by 0.17% and adds 0.15 degrees of quadrature error
+at tt. ss_cold and ff_hot have not been run on the extracted core. The CPU times were taken
+with other runs sharing the machine.
+
 ## Running
 
 | Command | What it does |
 |---|---|
-| `make test` | measurement-script tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | script tests, the drawn core and its rule script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | writes build/gds/vdiba.gds |
+| `make rules` | LU.b and wide-metal spacing on the drawn core, with the rule script's own tests |
+| `make extracted` | Magic's netlist of the drawn core and the copy with its fingers merged |
 | `make sim` | the whole circuit at typical (`osc` bench) with its table of figures |
 | `make bench BENCH=quad CORNER=ss_cold` | one bench at one corner |
 
-`.ci/run` installs what is missing and calls `make test`. On this 8-core machine it took
-2150 s (36 minutes) on a clean clone, most of it in the ss_cold whole-circuit runs.
-On 2 cores expect about three times as long.
+`.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
+CPU time. The clean run of commit 6767e2c took 3072 s (51 minutes) on this 8-core machine
+and 22378 s of CPU time (373 minutes, user and system), far over the 30 minutes and 150
+CPU-minutes that CI is meant to take; on 2 cores expect over three hours.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top level `livquad` |
-| `benches/` | ngspice decks, the shared whole-circuit fixture and the trim search |
-| `scripts/` | Tcl measurement of the whole-circuit tables (frequency, amplitude, THD, quadrature, start-up) |
-| `tests/` | known-answer tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design-review table and design notes |
+| `benches/` | ngspice decks, the shared whole-circuit fixture, the trim search and the crossing configuration |
+| `layout/` | the drawn core's KLayout script, its picture and the rule script |
+| `scripts/` | Tcl measurement of the whole-circuit tables, the trim logic and the finger merge |
+| `tests/` | known-answer tests of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design-review table, design notes, crossing runs and the layout picture |
 
 ## Not built yet
 
-The Verilog-A model, the test-mode meter with its flow and bench, the drawn and extracted
-core, our own rule scripts and the planted faults are not built. Their rows stand in
-`signoff/pending`, and every figure above is from the schematic.
+The Verilog-A model, the test-mode meter with its flow and bench, the second circuit fault
+and the logic fault are not built. The whole circuit runs the schematic of the core. Their
+rows stand in `signoff/pending`.

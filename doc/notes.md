@@ -227,14 +227,19 @@ ss_cold, and THD within 0.004 points, so osc and the trim runs stop at 160 us.
   equilibrium at ff_hot, and osc there overshot by 43% (full sign-off run before the fix,
   build/pre). R_Z in vcm_ref, which sets VZPRE - VCMZ, now carries the same rhigh share at
   its end, and I_T went from 3.1 to 3.3 um. The preset bench then reads 1.064, 0.998 and 1.072
-  of equilibrium at code 16 at tt, ss_cold and ff_hot, and osc at ff_hot overshoots by 0.003%.
+  of equilibrium at code 16 at tt, ss_cold and ff_hot, and osc at ff_hot overshoots by 0.003%
+  (clean CI run of 6767e2c).
 - Code 0 stays about 6% under code 16 (0.938 at tt, 0.952 at ss_cold), and code 0 at ss_cold
   overshoots by 17%. Code 31 reads 1.03 at ff_hot by the preset bench, yet its start
-  overshoots by 29% there. Both stand open.
+  overshoots by 29% there (same run). Both stand open.
 
 ## Open failures
 
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
-  Of 8 quad samples at tt, 3 settle (0.42 to 1.02 degrees), 3 stop or restart late and 2
-  stop with a time step too small. The replica cannot see VDIBA1's own gm mismatch, and its
-  slope servo lacks margin.
+  In the clean CI run of 6767e2c 21 of the 24 quad samples settle (0.04 to 0.70 degrees, one
+  at 3.84), three stop restarting or give no value, and one reads 71 degrees. The preset
+  bench reads 0.94 to 1.31 of equilibrium over 8 samples at tt. The replica cannot see
+  VDIBA1's own gm mismatch, and its slope servo lacks margin.
+- V_C ripple in the agcloop bench is 5.03 mV at ss_cold against 2 mV (same run). Not
+  analysed yet.
+- The clean CI run took 51 minutes and 373 CPU-minutes, against 30 minutes and 150.
