@@ -17,9 +17,17 @@ proc merge::value {text} {
     return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
+# Area keys of a finger's two sides. A finger with drain and source on one net keeps its
+# sides apart.
+proc merge::sides {drain source} {
+    if {$drain eq $source} {
+        return [list $drain/d $source/s]
+    }
+    return [list $drain $source]
+}
+
 proc merge::netlist {text} {
     set out {}
-    set order {}
     set groups [dict create]
     set seen_subckt 0
     foreach line [split $text "\n"] {
@@ -48,7 +56,6 @@ proc merge::netlist {text} {
             set ends [lsort [list $drain $source]]
             set key [list $model $gate $bulk [dict get $params l] $finger {*}$ends]
             if {![dict exists $groups $key]} {
-                lappend order $key
                 lappend out [list device $key]
                 dict set groups $key [dict create drain $drain source $source \
                     gate $gate bulk $bulk model $model l [dict get $params l] \
@@ -58,9 +65,7 @@ proc merge::netlist {text} {
             set group [dict get $groups $key]
             dict set group width [expr {[dict get $group width] + $width}]
             dict set group fingers [expr {[dict get $group fingers] + $fingers}]
-            # A finger with drain and source on one net keeps its two sides apart.
-            set drain_key [expr {$drain eq $source ? "$drain/d" : $drain}]
-            set source_key [expr {$drain eq $source ? "$source/s" : $source}]
+            lassign [merge::sides $drain $source] drain_key source_key
             foreach {node area perimeter} [list \
                     $drain_key [dict get $params ad] [dict get $params pd] \
                     $source_key [dict get $params as] [dict get $params ps]] {
@@ -84,7 +89,7 @@ proc merge::netlist {text} {
     if {!$seen_subckt} {
         error "no .subckt in the netlist"
     }
-    if {[llength $order] == 0} {
+    if {[dict size $groups] == 0} {
         error "no transistor in the netlist"
     }
 
@@ -99,8 +104,7 @@ proc merge::netlist {text} {
         set group [dict get $groups $content]
         set drain [dict get $group drain]
         set source [dict get $group source]
-        set drain_key [expr {$drain eq $source ? "$drain/d" : $drain}]
-        set source_key [expr {$drain eq $source ? "$source/s" : $source}]
+        lassign [merge::sides $drain $source] drain_key source_key
         set areas [dict get $group area]
         set perimeters [dict get $group perimeter]
         set line [format "XM%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu" \
