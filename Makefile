@@ -17,7 +17,7 @@ unit:
 
 # SIGN-OFF ON EVERY CONFIGURATION
 # The pending list is printed whatever the verdict, and the verdict sets the exit code.
-signoff: layout
+signoff: extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -41,8 +41,9 @@ lock:
 layout:
 	$(PYTHON_EXE) layout/vdiba.py
 
-# Magic's netlist has one transistor for every finger, which triples the cost of a
-# whole-circuit run. This copy merges parallel fingers and keeps every extracted capacitor.
+# Magic's netlist has one transistor for every finger, which tripled the cost of a
+# whole-circuit run. This copy merges parallel fingers and keeps every extracted capacitor,
+# and the whole-circuit runs use it.
 extracted: layout
 	signoff extract signoff/vdiba.toml vdiba
 	tclsh scripts/merge_fingers.tcl build/extracted/vdiba.spice build/extracted/vdiba_merged.spice

@@ -26,9 +26,9 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-tran 5n 53u 0 10n
+tran 5n 55u 0 10n
 let vo1d = v(vo1) - v(vcm)
-meas tran vo1_mean avg vo1d from=45u to=53u
+meas tran vo1_mean avg vo1d from=45u to=55u
 let vo1c = vo1d - vo1_mean
 meas tran vc_pre find v(xdut.vc) at=43.9u
 meas tran tz1 when vo1c=0 rise=1 td=45u
@@ -48,9 +48,9 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-tran 5n 53u 0 10n
+tran 5n 55u 0 10n
 let vo1d = v(vo1) - v(vcm)
-meas tran vo1_mean avg vo1d from=45u to=53u
+meas tran vo1_mean avg vo1d from=45u to=55u
 let vo1c = vo1d - vo1_mean
 meas tran vc_pre find v(xdut.vc) at=43.9u
 meas tran tz1 when vo1c=0 rise=1 td=45u
@@ -70,9 +70,9 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-tran 5n 53u 0 10n
+tran 5n 55u 0 10n
 let vo1d = v(vo1) - v(vcm)
-meas tran vo1_mean avg vo1d from=45u to=53u
+meas tran vo1_mean avg vo1d from=45u to=55u
 let vo1c = vo1d - vo1_mean
 meas tran vc_pre find v(xdut.vc) at=43.9u
 meas tran tz1 when vo1c=0 rise=1 td=45u

@@ -1,5 +1,5 @@
 Preset slope servo loop gain, broken at the servo input
-.param vcf=2.4
+.param vcf=2.5
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -16,11 +16,11 @@ ivz vddb vcmz 5u
 xvz vcmz vcmz 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vzpre vzpre vcmz 0.118
 
-* V_C AND THE VCMZ UNIT
-* The integrator's amplifier holds r at VCMZ by way of V_C. Here V_C is set by the bench
-* over the range the preset spans, and r is held at VCMZ.
+* V_C
+* V_C is set by the bench over the range the preset spans. The integrator's amplifier holds
+* r at VCMZ only far below the servo's crossover, so r is left to its own unit here. Tying it
+* to the bench's VCMZ diode fed the mirror current back into the servo's reference.
 vvc vc 0 {vcf}
-vr r vcmz 0
 
 * DUT, LOOP OPEN AT rbs
 xdut vdd 0 nb en t4 t3 t2 t1 t0 vcmz vzpre vc r rb rbs act enint preset
@@ -30,7 +30,7 @@ vbrk rbs rb dc 0 ac 1
 set num_threads=1
 
 * V_C AT THE PRESETS OF CODES 0, 16 AND 31
-alterparam vcf = 2.2
+alterparam vcf = 2.1
 reset
 op
 ac dec 20 1k 1g
@@ -54,7 +54,7 @@ meas ac phase0 find phase when gain_db=0 fall=1
 let margin = 180 + phase0
 set margin2 = "$&margin"
 
-alterparam vcf = 2.8
+alterparam vcf = 3.0
 reset
 op
 ac dec 20 1k 1g

@@ -13,8 +13,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
-# The amplitude is within 0.2% of its 200 us value by 160 us at tt and ss_cold.
+# The amplitude is within 0.2% of its 200 us value by 160 us at tt and ss_cold. Runs that
+# give only a frequency stop at 100 us, where it is within 0.02% of its 160 us value at the
+# three corners.
 set stop_us 160
+set frequency_stop_us 100
 set target 1.0e6
 
 # DECKS
@@ -32,14 +35,19 @@ foreach line [split [read_file $env(SIGNOFF_HEADER)] "\n"] {
     lappend header_lines $line
 }
 
-proc write_deck {name code temp vdd stop_us} {
-    global dir header_lines env
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle "Livquad trim run $name, code $code, $temp C, $vdd V"
+proc write_header {handle title temp vdd} {
+    global header_lines env
+    puts $handle $title
     puts $handle [join $header_lines "\n"]
     puts $handle ".temp $temp"
     puts $handle ".param vdd=$vdd"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
+}
+
+proc write_deck {name code temp vdd stop_us} {
+    global dir
+    set handle [open [file join $dir $name.sp] w]
+    write_header $handle "Livquad trim run $name, code $code, $temp C, $vdd V" $temp $vdd
     puts $handle ".include benches/fixture.sp"
     puts $handle ".control"
     puts $handle "set wr_singlescale"
@@ -63,14 +71,10 @@ proc write_deck {name code temp vdd stop_us} {
 
 # Transconductance of one VDIBA with its bank at every code, from the block bench
 proc write_gm_deck {name} {
-    global dir header_lines env root
+    global dir root
     set lines [split [read_file [file join $root benches trim_gm.sp]] "\n"]
     set handle [open [file join $dir $name.sp] w]
-    puts $handle "Livquad trim gm sweep, 27 C, 3.3 V"
-    puts $handle [join $header_lines "\n"]
-    puts $handle ".temp 27"
-    puts $handle ".param vdd=3.3"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    write_header $handle "Livquad trim gm sweep, 27 C, 3.3 V" 27 3.3
     foreach line [lrange $lines 1 end] {
         if {[string trim $line] eq ".endc"} {
             puts $handle "let k = 0"
@@ -150,11 +154,11 @@ write_spiceinit
 # PROPOSAL AT 27 C AND 3.3 V
 # Code 16 on the whole circuit and the gm sweep of one bank run side by side. The
 # frequency goes as gm, so the sweep scales the code-16 frequency to every code.
-write_deck code_16 16 27 3.3 $stop_us
+write_deck code_16 16 27 3.3 $frequency_stop_us
 write_gm_deck gm_sweep
 run_batch {code_16 gm_sweep}
 set transconductances [read_gm gm_sweep]
-measure code_16 osc
+measure code_16 quad
 set untrimmed [expr {100.0 * ([frequency code_16] / $target - 1.0)}]
 set proposal [trim::propose [frequency code_16] $transconductances $target]
 
@@ -163,7 +167,7 @@ set tried [trim::neighbours $proposal]
 set new_runs {}
 foreach code $tried {
     if {$code != 16} {
-        write_deck code_$code $code 27 3.3 $stop_us
+        write_deck code_$code $code 27 3.3 $frequency_stop_us
         lappend new_runs code_$code
     }
 }
@@ -173,32 +177,34 @@ if {[llength $new_runs] > 0} {
 set frequencies {}
 foreach code $tried {
     if {$code != 16} {
-        measure code_$code osc
+        measure code_$code quad
     }
     dict set frequencies $code [frequency code_$code]
 }
-lassign [trim::best $frequencies $target] best best_distance
+lassign [trim::best $frequencies $target] best
 
-# BEST CODE HELD OVER TEMPERATURE AND SUPPLY
-set held {}
+# BEST CODE IN FULL, AND HELD OVER TEMPERATURE AND SUPPLY
+write_deck chosen $best 27 3.3 $stop_us
+set held [dict create]
 foreach temp {-40 85} {
     foreach vdd {3.0 3.6} {
         set name held_[string map {- m . p} ${temp}_$vdd]
         write_deck $name $best $temp $vdd $stop_us
-        lappend held $name
+        dict set held $name $vdd
     }
 }
-run_batch $held
-set worst [trim::held [lmap name $held {measure $name osc}] $target]
+run_batch [concat chosen [dict keys $held]]
+measure chosen osc
+set best_distance [expr {abs([frequency chosen] / $target - 1.0)}]
+set worst [trim::held [lmap name [dict keys $held] {measure $name osc}] $target]
 
 # The integrator's output device needs about 0.3 V under VDD.
 set headroom 1e99
-foreach name $held {
-    regexp {_(\d)p(\d)$} $name -> volts tenths
-    set headroom [expr {min($headroom, $volts + $tenths / 10.0 - [dict get $results $name vc_v])}]
+dict for {name vdd} $held {
+    set headroom [expr {min($headroom, $vdd - [dict get $results $name vc_v])}]
 }
 
-set chosen [dict get $results code_$best]
+set chosen [dict get $results chosen]
 foreach {figure value} [list \
         code $best proposal $proposal \
         error_pct [expr {100.0 * $best_distance}] \

@@ -212,8 +212,8 @@ error of G_M from equilibrium). Start-up and overshoot hold only for a preset be
      - poweren bench (supply ramped with EN high), own rows poweren_startup and
        poweren_overshoot
 
-Later finding
--------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,32 @@ Later finding
      - About 17% of R_DEG is rhigh (-2300 ppm/K), in two halves at the ends of the rppd. R_S
        grew from 9 to 10.8 um to take back the lag that rhigh adds to gm.
      - row trim_held (2.38% at tt in the run of the design notes)
+   * - 20
+     - The slope servo of the preset crossed near 7 MHz with no margin and ran in a limit
+       cycle of 0.25 V each way on r and rb, with EN low and high alike. V_C averaged 60 to
+       90 mV low at code 0, and the replica units' gates coupled 5 mV at 7.8 MHz into V_C.
+     - serious
+     - 8 pF with a 4 kOhm rppd zero on the servo's output. The presetpm bench no longer holds
+       r through its own VCMZ diode, which had hidden the fault.
+     - rows preset_servo_pm, agc_vc_ripple, preset_code0
+   * - 21
+     - A release edge of a few ns let VCMZ dip 0.17 V as the z2 hold let go, and code 31
+       overshot by 29% at ff_hot.
+     - serious
+     - The fall of the internal enable is limited to about 0.6 uA, so the release takes
+       0.3 us.
+     - rows overshoot_code31, trim_step_up_overshoot
+   * - 22
+     - The slow corner's trimmed code needed V_C 0.16 V under VDD when hot at 3.0 V, and a
+       shorter R_M everywhere pushed the fast cold corner out of triode (THD of VO2 2.55%).
+     - serious
+     - A fifth R_M unit in rm_return joins from code 24 (TRIM[4:3] = 11), with its own
+       return leg, and the preset's I_T drops to 4/5 there.
+     - rows vc_headroom, vc_headroom_code31, rm_return_error_ext
+   * - 23
+     - The slicer's rail-to-rail edges made three quarters of every whole-circuit run's cost:
+       one step in five was rejected, all at its edges.
+     - minor
+     - The level shift copies the latch's currents into thin-oxide diodes and compares them
+       on the VDDD side, with four fewer rail-to-rail edges.
+     - slicer rows; cost comparison in the design notes

@@ -4,18 +4,9 @@
 # width, with drain and source in either order) become one device with ng fingers, the
 # diffusion areas and perimeters summed per node. Capacitors and resistors pass unchanged.
 
-namespace eval merge {}
+source [file join [file dirname [info script]] spice_number.tcl]
 
-proc merge::value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
-        error "unreadable value '$text'"
-    }
-    if {$unit eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number * [dict get $scale [string tolower $unit]]}]
-}
+namespace eval merge {}
 
 # Area keys of a finger's two sides. A finger with drain and source on one net keeps its
 # sides apart.
@@ -51,7 +42,7 @@ proc merge::netlist {text} {
                 }
             }
             set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-            set width [merge::value [dict get $params w]]
+            set width [spice::number [dict get $params w]]
             set finger [format %.4g [expr {$width / $fingers}]]
             set ends [lsort [list $drain $source]]
             set key [list $model $gate $bulk [dict get $params l] $finger {*}$ends]
@@ -74,8 +65,8 @@ proc merge::netlist {text} {
                         dict set areas $node 0.0
                         dict set perimeters $node 0.0
                     }
-                    dict set areas $node [expr {[dict get $areas $node] + [merge::value $area]}]
-                    dict set perimeters $node [expr {[dict get $perimeters $node] + [merge::value $perimeter]}]
+                    dict set areas $node [expr {[dict get $areas $node] + [spice::number $area]}]
+                    dict set perimeters $node [expr {[dict get $perimeters $node] + [spice::number $perimeter]}]
                 }
             }
             dict set groups $key $group

@@ -11,7 +11,7 @@ xvdiba1 vdd vss ib1 vo1 vo2 z1 vo2 vcm vcmz z1 vc pga1 pgb1 pda1 pdb1 poa1 pob1 
 xtrim1 vdd vss t4 t3 t2 t1 t0 pga1 pgb1 pda1 pdb1 poa1 pob1 trim_bank
 xvdiba2 vdd vss ib2 vcm vo2 z2 vo1 vcm vcmz vss vc pga2 pgb2 pda2 pdb2 poa2 pob2 vo1 vdiba
 xtrim2 vdd vss t4 t3 t2 t1 t0 pga2 pgb2 pda2 pdb2 poa2 pob2 trim_bank
-xreturn vdd vss ib3 vcmz vc z1 rm_return
+xreturn vdd vss ib3 vcmz vc z1 t4 t3 rm_return
 
 xc1 z1 vss cap_cmim w=50.9u l=50.9u                   ; C1 3.9 pF, smaller than C2 to balance the outputs
 xrs z2 zs vss rppd w=1u l=10.8u b=0                  ; R_S lead, cancels buffer 2 lag and the rhigh lag of VDIBA2 at 1 MHz

@@ -6,9 +6,11 @@ xnr pbl nb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   
 xpr pbl pbl vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * INTERNAL ENABLE
-* A 50 nA charge on 1 pF holds the preset on for about 30 us after the bias starts, so a
-* part powered up with EN tied high starts like an EN edge.
-xpp pc pbl vdd vdd sg13_hv_pmos w=0.4u l=8u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+* A 60 nA charge on 1 pF holds the preset on for about 17 us after the bias starts (22 us at
+* ss_cold), so a part powered up with EN tied high starts like an EN edge. At code 0, where
+* V_C has the longest way down from the rail, V_C is within 1% of its preset about 2 us
+* before the release at tt and ss_cold, so this delay must not be cut further.
+xpp pc pbl vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcpor pc vss cap_cmim w=25.8u l=25.8u
 xi1p pn pc vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; long, the input ramps slowly
 xi1n pn pc vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,7 +23,11 @@ xe2n enp enn vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xgap act enp vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; act = NAND(EN, por)
 xgbp act por vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgan act enp ga vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgbn ga por vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgbn ga por gl vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The release edge of act is limited to 0.6 uA, so act falls in about 0.3 us. A fast release
+* let VCMZ dip by 0.17 V as the z2 hold let go, and the first period at code 31 and ff_hot
+* came out 30% large.
+xglim gl nb vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xeip enint act vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xein enint act vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -33,7 +39,20 @@ xbd bi bi vdd vdd sg13_hv_pmos w=27u l=1u ng=54 as=5.28p ad=5.13p ps=49.12u pd=4
 xbo bo bi vdd vdd sg13_hv_pmos w=21.4u l=1u ng=43 as=4.141p ad=4.141p ps=38.54u pd=38.54u
 xbank vdd vss t4 t3 t2 t1 t0 bi vdd bi vdd bo vdd trim_bank
 xbr bo bo vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt r bo vss vss sg13_hv_nmos w=3.3u l=4u as=1.122p ad=1.122p ps=7.48u pd=7.48u      ; I_T, sets the preset near 7% above equilibrium
+xmt r bo vss vss sg13_hv_nmos w=3.4u l=4u as=1.156p ad=1.156p ps=7.68u pd=7.68u      ; I_T, sets the preset near 10% above equilibrium at tt
+
+* R_M EXTENSION
+* A fifth diode leg on bo cuts I_T to 4/5 from code 24 up, where the core has a fifth R_M unit.
+xena he t4 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; he = NAND(t4, t3)
+xenb he t3 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenc he t4 hm vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xend hm t3 vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xexp ext he vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xexn ext he vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbn gbo ext bo vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbp gbo he bo vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsbo gbo he vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbe bo gbo vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; a quarter of xbr
 
 * REPLICA
 * Two R_M units at VCMZ and VZPRE see the same mirrored current, less I_T for the unit at
@@ -55,16 +74,21 @@ xmsa sa vzpre st st sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsb so rbs st st sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsla sa sa vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmslb so sa vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcs so vss cap_cmim w=25.8u l=25.8u                                                      ; 1 pF
+xcs so cs cap_cmim w=73u l=73u                                                           ; 8 pF
+xrcs cs vss vss rppd w=0.5u l=7.5u b=0                                                   ; 4 kOhm, zero near the pole of pm
 * The servo must stay faster than the amplifier's loop through the VCMZ unit, which alone
-* has the wrong sign. Slowed to 12 pF for 62 degrees, it let V_C run off at power-up.
+* has the wrong sign. With 1 pF it crossed near 7 MHz with no margin and ran in a limit
+* cycle that pulled V_C low at code 0. 8 pF with a zero near the mirror pole crosses at 1.2 to
+* 2.8 MHz with about 70 degrees, and V_C settles within 4 us of a step of VZPRE.
 
 * WIRING
 cwr r vss 3f
 cwpm pm vss 5f
 cwso so vss 3f
+cwcs cs vss 3f
 cwbi bi vss 5f
 cwbo bo vss 5f
+cwgbo gbo vss 2f
 cwact act vss 10f
 cwenint enint vss 10f
 .ends

@@ -74,7 +74,7 @@ pass_if "shorted finger keeps its sides" \
 
 # BROKEN INPUT
 expect_error "missing area" {merge::netlist ".subckt c a g vss\nX0 a g a vss sg13_hv_nmos w=1u l=1u\n.ends"} "*has no ad*"
-expect_error "garbled width" {merge::netlist ".subckt c a g b vss\nX0 a g b vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=1x l=1u\n.ends"} "*unreadable value*"
+expect_error "garbled width" {merge::netlist ".subckt c a g b vss\nX0 a g b vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=1x l=1u\n.ends"} "*unknown scale*"
 expect_error "no subcircuit" {merge::netlist "X0 a g b vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u"} "*no .subckt*"
 expect_error "empty netlist" {merge::netlist ""} "*no .subckt*"
 expect_error "no transistor" {merge::netlist ".subckt c a b\nC0 a b 1f\n.ends"} "*no transistor*"

@@ -2,28 +2,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
+source [file join $root scripts spice_number.tcl]
 
 namespace eval range {
     # Model card limits in metres
     variable length_limits {sg13_hv_nmos {0.45e-6 10e-6} sg13_hv_pmos {0.40e-6 10e-6}}
     variable finger_limits {0.3e-6 10e-6}
-    variable scales {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-}
-
-# SPICE NUMBERS
-# Only the scale suffixes are taken, so a garbled value stops the test instead of
-# being read the way ngspice would silently read it.
-proc range::number {text} {
-    variable scales
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} \
-            $text -> mantissa suffix]} {
-        error "'$text' is not a number"
-    }
-    set suffix [string tolower $suffix]
-    if {![dict exists $scales $suffix]} {
-        error "'$text' has an unknown scale '$suffix'"
-    }
-    return [expr {double($mantissa) * [dict get $scales $suffix]}]
 }
 
 # LOGICAL LINES
@@ -90,7 +74,7 @@ proc range::devices {path} {
             if {[regexp {^([A-Za-z_]+)=(.*)$} $token -> key value]} {
                 set key [string tolower $key]
                 if {$key in {w l ng}} {
-                    if {[catch {number $value} number]} {
+                    if {[catch {spice::number $value} number]} {
                         error "$path line $lineno: [lindex $tokens 0] $key: $number"
                     }
                     dict set parameters $key $number
@@ -137,10 +121,10 @@ proc range::violations {path} {
 
 # KNOWN ANSWERS
 set cases [file join $root tests cases]
-pass_if number_micro [expr {abs([range::number 4.5u] - 4.5e-6) < 1e-15}] [range::number 4.5u]
-pass_if number_nano [expr {abs([range::number 450n] - 0.45e-6) < 1e-15}] [range::number 450n]
-pass_if number_meg [expr {[range::number 1Meg] == 1e6}] [range::number 1Meg]
-expect_error number_garbled {range::number 4x} "*unknown scale*"
+pass_if number_micro [expr {abs([spice::number 4.5u] - 4.5e-6) < 1e-15}] [spice::number 4.5u]
+pass_if number_nano [expr {abs([spice::number 450n] - 0.45e-6) < 1e-15}] [spice::number 450n]
+pass_if number_meg [expr {[spice::number 1Meg] == 1e6}] [spice::number 1Meg]
+expect_error number_garbled {spice::number 4x} "*unknown scale*"
 
 set found [range::violations [file join $cases range_out.sp]]
 set expected {"xlong: L 12 um" "xwide: finger width 20 um" "xnarrow: finger width 0.15 um" "xstub: L 0.2 um" "xnlen: L 0.42 um"}

@@ -26,6 +26,7 @@ frequency meter.
                                                                +-> slicer -> FOUT (VDDD)
  bias_cgm: seven 5 uA legs      vcm_ref: VCM = 0.58 VDD, VCMZ = V_T + 0.32 V, VZPRE
  trim_bank (one per VDIBA): TRIM[4:3] thermometer output legs, TRIM[2:0] binary diode legs
+ rm_return: returns R_M's DC current into z1, and adds a fifth R_M unit from code 24 up
  preset: internal enable (EN and a power-on delay), V_C preset from an R_M replica whose
          current follows the code through its own trim bank
 ```
@@ -37,52 +38,57 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 
 ## Results
 
-All figures are from the schematic (the drawn core is not yet in the whole circuit, and there
-is no model yet), from the clean CI run of commit 6767e2c (`.ci/run` with an empty HOME on
-a fresh clone). Rows not met stand in `signoff/pending` with their reasons. That run failed on
-one row that was not yet listed, agc_vc_ripple at ss_cold, which the pending list now holds;
-CI has not been run again since.
+Every whole-circuit figure below is on the extracted core (the drawn VDIBA in both places,
+the other blocks as schematics), from the sign-off run of `signoff/livquad.toml` on the
+working tree of the commit that brought the extracted core into the whole circuit
+(build/signoff/livquad of that work). The clean CI run on that commit repeats these runs; its
+time is given under Running. There is no model yet. Rows not met stand in `signoff/pending`
+with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 1.0015 | 0.802 | 1.274 |
-| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.33 | 0.41 | 0.38 |
-| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.39 | 0.54 | 0.57 |
-| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.004, 0.998 | 0.996, 1.000 | 1.009, 0.994 |
-| balance | VO2 against VO1 (dB) | 0.5 | 0.05 | 0.04 | 0.13 |
-| startup | EN to 90% of final (us) | 60 | 31.4 | 31.8 | 23.1 |
-| overshoot | envelope overshoot (%) | 10 | 0.03 | 0.08 | 0.003 |
-| idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.569 | | |
+| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 0.9989 | 0.8008 | 1.2695 |
+| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.32 | 0.40 | 0.39 |
+| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.38 | 0.48 | 0.58 |
+| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.004, 0.993 | 0.995, 0.994 | 1.009, 0.988 |
+| balance | VO2 against VO1 (dB) | 0.5 | 0.10 | 0.01 | 0.19 |
+| startup | EN to 90% of final (us) | 60 | 32.6 | 34.4 | 24.2 |
+| overshoot | envelope overshoot (%) | 10 | 0.02 | 0.09 | 0.03 |
+| idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.573 | | |
 | quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
-| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.15 (code 16) | 0.69 (code 29) | 0.51 (code 1) |
-| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.30 | 2.80 | 2.83 |
-| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | 0.15 | -19.8 | 28.2 |
-| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.004, 0.998 | 0.999, 0.984 | 1.008, 1.011 |
-| balance_trimmed | (dB) | 0.5 | 0.05 | 0.13 | 0.02 |
-| buffer_pm | buffer phase margin (deg) | 60 | 63.7 | 63.3 | 63.3 |
-| agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.8 |
+| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.60 (code 30) | 0.72 (code 2) |
+| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.23 | 2.73 | 3.08 |
+| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.09 | -19.9 | 27.6 |
+| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.004, 0.993 | 0.998, 0.974 | 1.008, 1.004 |
+| balance_trimmed | (dB) | 0.5 | 0.10 | 0.22 | 0.03 |
+| buffer_pm | buffer phase margin (deg) | 60 | 61.2 | 60.7 | 60.9 |
+| agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.9 |
 | bias_start | bias at 90% after a 10 us ramp (us) | 20 | 6.09 | 6.99 | 5.53 |
-| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.990 to 1.007, 0.57, 0.11 | 0.975 to 1.002, 0.86, 0.21 | 1.004 to 1.016, 1.03, 0.08 |
-| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 4.6, 28.4 | 4.1, 29.6 | 23.1, 19.9 |
-| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.04, 0.03 | 17.0, 0.10 | 0.02, 29.0 |
-| restart_startup, overshoot_restart (own) | after EN low for 5 us (us, %) | 60, 10 | 27.4, 0.04 | 15.6, 0.09 | 23.9, 0.01 |
-| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 60.2, 0.12 | 65.1, 0.33 | 46.2, 0.02 |
-| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 0.938, 1.064, 1.055 | 0.952, 0.998, 1.046 | 1.044, 1.072, 1.028 |
-| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | 0.94 to 1.31 | | |
-| preset_servo_pm (own) | slope servo of the preset (deg) | 60 | -3.6 | -16.1 | 2.6 |
-| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.50, 0.54 | 0.16, 0.34 | 0.83, 0.57 |
+| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.985 to 1.007, 0.58, 0.16 | 0.964 to 1.002, 0.72, 0.30 | 0.997 to 1.012, 0.83, 0.09 |
+| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.48, 0.75 | 0.40, 0.48 | 0.80, 0.90 |
+| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 33.5, 29.5 | 32.0, 30.8 | 24.4, 24.5 |
+| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.14, 0.05 | 0.30, 0.13 | 0.02, 12.85 |
+| restart_startup, overshoot_restart (own) | after EN low for 5 us (us, %) | 60, 10 | 31.6, 0.05 | 30.7, 0.14 | 24.2, 0.03 |
+| trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.84 |
+| trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
+| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 59.0, 0.12 | 66.7, 0.37 | 45.1, 0.02 |
+| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.027, 1.085, 1.082 | 0.924, 1.018, 1.069 | 1.087, 1.084, 1.053 |
+| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | 0.988 to 1.250, two over-damped | | |
+| preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 71.9 | 75.3 | 68.9 |
 | amp_cold_high_supply (own) | VO1 at ss_cold and 3.6 V (Vpp) | 0.9 to 1.1 | | 0.997 | |
 | rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
-| trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.704, 1.83 | 1.703, 1.84 | 1.704, 1.83 |
+| trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.702, 1.84 | 1.701, 1.84 | 1.702, 1.83 |
 | detector_error (own) | detector and replica error (mV) | 10 | 0.12 | 1.44 | -0.43 |
-| agc_loop_settle, agc_vc_ripple (own) | settling (us), V_C ripple (mV) | 40, 2 | 31.7, 0.71 | 34.3, 5.03 | 18.8, 0.78 |
+| agc_loop_settle, agc_loop_overshoot (own) | envelope stand-in (us, %) | 40, 10 | 27.1, 6.4 | 40.6, 3.0 | 22.5, 0.01 |
+| agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.71 | 0.73 | 0.78 |
 | vcmz_follower_pm, vzpre_follower_pm (own) | (deg) | 60 | 80.0, 98.8 | 83.4, 103.7 | 76.6, 94.9 |
 
-The slicer rows (8 edges, 34 to 37 ns, 50.0% duty, 30 to 35 mV of hysteresis), the detector
-margins (67 to 76 degrees) and bias_slow_start are met at every corner in the same run.
-The quadrature error at code 16 without mismatch is 0.04 degrees at tt, 0.41 at ss_cold and
-0.36 at ff_hot (osc bench); with mismatch 21 of 24 samples settle, reading 0.04 to 0.70
-degrees but 3.84 and 71 degrees in two of them.
+The slicer rows (8 edges, 31 to 32 ns, 49.9 to 50.0% duty, 17 to 21 mV of hysteresis), the
+detector margins (67 to 76 degrees), bias_slow_start and the R_M return's error rows are met
+at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
+degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 11 of 24
+samples settle, at 0.12 to 1.00 degrees. In the other 13 the V_C preset lies so far above
+equilibrium that the oscillation dies out after release and does not return within the run.
 
 ## Ports
 
@@ -102,12 +108,15 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 
 ## Operation
 
-- The internal enable is EN and a power-on delay of about 30 us after the bias starts. The
-  holds, the detector reset and the preset act while it is low, so a part powered up with EN
-  tied high starts as from an EN edge (poweren bench, 46 to 65 us from the start of a 10 us
-  supply ramp).
-- After VDD is up, EN must stay low for at least 30 us while the bias, the references and
-  the V_C preset settle. The benches ramp both supplies in 10 us and raise EN at 40 us.
+- The internal enable is EN and a power-on delay, which releases about 24.5 us after the
+  supply ramp starts at tt and about 30 us at ss_cold. The holds, the detector reset and the
+  preset act while it is low, so a part powered up with EN tied high starts as from an EN
+  edge (poweren bench; release times from the preset work runs build/preset/pe_tt_c and
+  pe_ss_c).
+- EN should rise no earlier than 30 us after the supply ramp starts (20 us after a 10 us
+  ramp ends), when the bias, the references and the V_C preset have settled. An earlier EN
+  waits for the internal release. The benches ramp both supplies in 10 us and raise EN at
+  40 us.
 - EN low for 5 us is enough for a restart (restart bench).
 - TRIM may change only while EN is low, and EN may rise 15 us after the change (trimup and
   trimdown benches, whose starts match those of codes 31 and 0 from power-up).
@@ -143,10 +152,10 @@ The block is 92.7 by 295.5 um (27395 um2) with 994 fF of extracted wiring. These
 from `signoff run signoff/vdiba.toml` in the layout work (run build/layout2/run) and the
 schematic buffer bench of the full sign-off run build/pre.
 
-The whole circuit still runs the vdiba schematic (see `signoff/pending`, drawn_core). One
-comparison was made at tt on the circuit of the notes' trim work (old preset), osc for 160 us
-with the core as schematic, as extracted by Magic, and with the extracted fingers merged by
-`scripts/merge_fingers.tcl`:
+The whole circuit runs the extracted core in both places, from Magic's netlist with the
+parallel fingers merged by `scripts/merge_fingers.tcl` (`make extracted`). A first
+comparison at tt on the circuit of the notes' trim work (old preset and old slicer), osc for
+160 us, showed what the merge saves:
 
 | Core | Frequency (MHz) | Quadrature (deg) | THD VO1, VO2 (%) | VO1, VO2 (Vpp) | CPU (s) |
 |---|---|---|---|---|---|
@@ -154,15 +163,31 @@ with the core as schematic, as extracted by Magic, and with the extracted finger
 | extracted | 1.0007 | 0.198 | 0.319, 0.374 | 0.980, 0.969 | 671 |
 | extracted, fingers merged | 1.0006 | 0.203 | 0.319, 0.374 | 0.980, 0.969 | 335 |
 
-The extracted core lowers the frequency by 0.17% and adds 0.15 degrees of quadrature error
-at tt. ss_cold and ff_hot have not been run on the extracted core. The CPU times were taken
-with other runs sharing the machine.
+The CPU times were taken with other runs sharing the machine. On the present circuit the
+merged netlist costs about 1.25 times the schematic (303 against 243 s of wall time for the
+osc run at tt, build/cost/cmp_ext and cmp_sch). Schematic against extracted on the present
+circuit, osc at code 16:
+
+| Corner | Core | Frequency (MHz) | Quadrature (deg) | THD VO1, VO2 (%) | VO1, VO2 (Vpp) |
+|---|---|---|---|---|---|
+| tt | schematic | 1.0007 | 0.044 | 0.325, 0.391 | 1.003, 0.997 |
+| tt | extracted | 0.9989 | 0.208 | 0.324, 0.379 | 1.004, 0.993 |
+| ss_cold | schematic | 0.8015 | 0.407 | 0.407, 0.509 | 0.995, 0.997 |
+| ss_cold | extracted | 0.8008 | 0.231 | 0.400, 0.480 | 0.995, 0.994 |
+| ff_hot | schematic | 1.2732 | 0.357 | 0.381, 0.568 | 1.009, 0.993 |
+| ff_hot | extracted | 1.2695 | 0.682 | 0.388, 0.584 | 1.009, 0.988 |
+
+The extracted core lowers the frequency by 0.18, 0.08 and 0.29% at tt, ss_cold and ff_hot,
+and moves the quadrature error by +0.16, -0.18 and +0.33 degrees. THD moves by at most 0.03
+points and the amplitudes by at most 0.5%. The schematic runs are `signoff sim
+signoff/livquad.toml osc --corner C --schematic` (build/schcmp), the extracted ones are the
+sign-off run of the Results.
 
 ## Running
 
 | Command | What it does |
 |---|---|
-| `make test` | script tests, the drawn core and its rule script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | script tests, the drawn core with its rule script and its extracted netlist, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | writes build/gds/vdiba.gds |
 | `make rules` | LU.b and wide-metal spacing on the drawn core, with the rule script's own tests |
 | `make extracted` | Magic's netlist of the drawn core and the copy with its fingers merged |
@@ -170,9 +195,11 @@ with other runs sharing the machine.
 | `make bench BENCH=quad CORNER=ss_cold` | one bench at one corner |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The clean run of commit 6767e2c took 3072 s (51 minutes) on this 8-core machine
-and 22378 s of CPU time (373 minutes, user and system), far over the 30 minutes and 150
-CPU-minutes that CI is meant to take; on 2 cores expect over three hours.
+CPU time. The sign-off run of `signoff/livquad.toml` alone, on the working tree of the commit
+that brought the extracted core into the whole circuit, took 62 minutes on this 8-core
+machine and 377 CPU-minutes (user and system, with other runs sharing the machine), far over
+the 30 minutes and 150 CPU-minutes that CI is meant to take; on 2 cores expect over three
+hours.
 
 ## Layout of the repository
 
@@ -189,5 +216,4 @@ CPU-minutes that CI is meant to take; on 2 cores expect over three hours.
 ## Not built yet
 
 The Verilog-A model, the test-mode meter with its flow and bench, the second circuit fault
-and the logic fault are not built. The whole circuit runs the schematic of the core. Their
-rows stand in `signoff/pending`.
+and the logic fault are not built. Their rows stand in `signoff/pending`.

@@ -192,6 +192,71 @@ Two cheaper settings were tried and dropped:
 Runs were cut instead. The amplitude at 160 us is within 0.2% of its 200 us value at tt and
 ss_cold, and THD within 0.004 points, so osc and the trim runs stop at 160 us.
 
+### The slicer's edges
+
+On the circuit with the replica preset, the osc deck at tt (160 us, `rusage all`, run by hand
+in build/cost/) took 44505 time points, of which 9797 were rejected, and 153632 iterations.
+With the slicer left out of the same deck it took 16476 points, 168 rejected, at a quarter of
+the CPU time. That is one point every 10 ns, the maximum step: the analog nodes never asked
+for a smaller step, and every rejection came from the slicer. Leaving out only the level
+shifter and the output driver removed a third of the rejections, and leaving out the gain
+stage and the 3.3 V inverters as well removed nearly all of them. Larger wire capacitance on
+the slicer's inner nodes (20 fF) made it worse (11387 rejections). With LTE control turned
+off (trtol=1000) only 5 steps were rejected, so the rejections are all truncation-error
+rejections at the rail-to-rail edges, not failed Newton steps.
+
+A looser trtol leaves the analog nodes at the 10 ns ceiling, so it moves the figures very
+little. We compared the osc deck in pairs on one netlist each:
+
+| Options | Corner | Freq (MHz) | THD VO1, VO2 (%) | Quadrature (deg) | Time (s) |
+|---|---|---|---|---|---|
+| trtol 7 (default) | tt | 1.00151 | 0.3259, 0.3918 | 0.0433 | 342 |
+| trtol 300 | tt | 1.00141 | 0.3207, 0.3924 | 0.0444 | 127 |
+| trtol 7 | ss_cold | 0.802124 | 0.4088, 0.5111 | 0.4062 | 368 (wall) |
+| trtol 300 | ss_cold | 0.802089 | 0.4071, 0.5128 | 0.4066 | 186 |
+| trtol 7 | ss_cold, 3.6 V | 0.816715 | 0.2380, 0.4186 | 0.7689 | |
+| trtol 300 | ss_cold, 3.6 V | 0.816676 | 0.2350, 0.4199 | 0.7693 | 194 |
+| trtol 7 | ff_hot | 1.27436 | 0.3838, 0.5702 | 0.3582 | 394 (wall) |
+| trtol 300 | ff_hot | 1.27411 | 0.3727, 0.5658 | 0.3557 | 151 |
+
+The figures stay inside our bar, and the cost falls by 2 to 2.7 times. The times are
+ngspice's analysis time or the run's wall time, with seven other runs sharing the machine,
+and compare only roughly. But a looser error bound lets a step land on a slicer flip or on
+the bias turning on during the supply ramp, and ngspice then stops with a time step too
+small:
+
+| Options | Run | Stopped at | Node |
+|---|---|---|---|
+| trtol 1000 (itl4 10 and 50) | osc, ss_cold, schematic | 97 us | vret |
+| chgtol 1e-12 | osc, ss_cold, schematic | 160 us | ib7 of the slicer |
+| trtol 300 | osc, ff_hot, extracted core | 120 us | s of the slicer |
+| trtol 300 | osc, ss_cold at 3.6 V, extracted core | 6 us | en |
+| trtol 300, rshunt 1e12 | the same deck | 95 us | vret |
+| trtol 100 | quad, ss_cold, extracted core, 2 of 8 samples | 7 us | en |
+
+trtol 100 and 200 ran through the two extracted decks that stopped at trtol 300, at 1.5 to
+2 times less cost than the default, but a sign-off run holds about a hundred whole-circuit
+runs, and any one that stops fails its rows. The default trtol has stopped none, so it stays.
+A maximum step of 20 ns with trtol 15 moved the frequency by 0.32% and THD of VO1 by 0.03
+points, and trtol 15 and 50 alone saved only 6 and 12%.
+
+Two changes cut the cost instead:
+
+- The slicer's level shift now copies the latch's two currents into thin-oxide diodes and
+  compares them on the VDDD side, in place of a 3.3 V gain stage, two inverters and a
+  cross-coupled shifter. The osc deck at tt took 253 s with 7116 rejected steps, against
+  342 s and 9797, with the same figures (frequency 1.0015 MHz, THD 0.3255 and 0.3918%,
+  quadrature 0.0435 degrees). The slicer bench reads 31 ns of delay, 49.9% duty and 17 to
+  21 mV of hysteresis at the three corners (build/cost/scm/sl_tt, sl_ss, sl_ff).
+- The trim bench's runs that give only a frequency (code 16 for the proposal, and the
+  proposal with its two neighbours) stop at 100 us, where the frequency is within 0.02% of
+  its 160 us value at the three corners. The chosen code then runs in full beside the held
+  points, so the error row reads the full run.
+
+With the default trtol the extracted core cost 1.5 times the schematic (see the drawn core
+in the README). With trtol 1000 it cost 1.06 times (161 against 152 s at tt), so most of
+that extra cost is rejected steps too.
+
 ## Preset and start-up
 
 - The closed-loop preset of the plan (the z1 hold stepped between two levels, the hold
@@ -229,17 +294,90 @@ ss_cold, and THD within 0.004 points, so osc and the trim runs stop at 160 us.
   its end, and I_T went from 3.1 to 3.3 um. The preset bench then reads 1.064, 0.998 and 1.072
   of equilibrium at code 16 at tt, ss_cold and ff_hot, and osc at ff_hot overshoots by 0.003%
   (clean CI run of 6767e2c).
-- Code 0 stays about 6% under code 16 (0.938 at tt, 0.952 at ss_cold), and code 0 at ss_cold
-  overshoots by 17%. Code 31 reads 1.03 at ff_hot by the preset bench, yet its start
-  overshoots by 29% there (same run). Both stand open.
+- Code 0 stayed about 6% under code 16 (0.938 at tt, 0.952 at ss_cold), and code 0 at
+  ss_cold overshot by 17%. Code 31 read 1.03 at ff_hot by the preset bench, yet its start
+  overshot by 29% there (same run).
+- The cause of the low code 0 was not the bank copy: a block bench at tt gives the core's gm
+  at codes 0, 16 and 31 as 0.759, 1 and 1.293 of code 16 and I_T as 0.765, 1 and 1.291
+  (build/preset/bcmp_tt). The slope servo was unstable. With 1 pF on so it crossed near 7 MHz
+  with about -5 degrees, and at code 0 with EN low r and rb swung 0.25 V each way at about
+  7 MHz, so V_C averaged 60 to 90 mV low (build/preset/s0_tt, pl0_tt). The presetpm bench
+  had hidden this: it held r through a 0 V source into its own VCMZ diode, so the mirror
+  current moved the servo's reference in phase and gave a false reading at DC. r is now left
+  to its own unit. 8 pF with a 4 kOhm rppd zero gives 71.9, 75.3 and 68.9 degrees at tt,
+  ss_cold and ff_hot (build/preset/pm1_*), and code 0 at tt then reads 1.011.
+- The same limit cycle ran on while EN was high. The replica units' gates sit on V_C, and
+  they coupled it into V_C as 5.03 mV peak to peak at 7.8 MHz in the agcloop bench at
+  ss_cold, which was the agc_vc_ripple miss of the clean CI run of 6767e2c. Its 2 MHz part
+  was 0.21 mV (build/loop/wave3_ss_head). With the new compensation V_C reads 0.73 mV
+  (build/loop/wt_ss_cold). What is left is mostly at the oscillation frequency, from the
+  unequal halves of the full-wave detector.
+- The 29% overshoot at code 31 at ff_hot came from the release edge, not the preset level.
+  When act fell in a few ns, VCMZ dipped from 0.90 to 0.73 V within 5 ns as the z2 hold let
+  go, and the first period came out at 1.30 Vpp (build/preset/d31_ff, rel_ff). Limiting the
+  fall of act to about 0.6 uA (xglim) spreads the release over 0.3 us. The dip falls to
+  37 mV and the overshoot to 7.9% (build/preset/st31_ff_b). I_T at 3.35 um gave 13.7% there
+  and 3.4 um was kept.
+- A tilt over the codes is left. The replica's window runs one way from VCMZ to VZPRE, and
+  where V_C is low MR1 leaves triode in the upper half of that window, so the chord reads the
+  R_M conductance high: 3.8% at V_C 2.1 V and 10.5% at 1.9 V (build/preset/rmcmp_tt). A
+  window centred on VCMZ needs a level below VCMZ and more mirror copies. With the final
+  sizes the preset bench reads 1.036, 1.100 and 1.090 at codes 0, 16 and 31 at tt, 0.930,
+  1.028 and 1.087 at ss_cold and 1.101, 1.104 and 1.061 at ff_hot (build/preset/p2_tt,
+  h_p_ss, h_p_ff). start0 at ss_cold overshoots by 0.32% (st0_ss_c) in spite of the 0.930.
+- The power-on delay waits for the preset at code 0, the slowest case. From the start of
+  the 10 us ramp, V_C is within 1% of its preset at 22.6, 28.5 and 15.4 us at tt, ss_cold and
+  ff_hot (build/preset/s1_*). The delay was 28.8 and 34.6 us at tt and ss_cold. A 0.5 um
+  charging device in place of 0.4 um releases at about 24.5 and 30 us, which leaves about
+  2 us, so it is not cut further. poweren then reads 59.9 us at tt and 67.9 us at ss_cold
+  (build/preset/pe_tt_c, pe_ss_c), since the start-up after release takes 35 to 38 us.
+
+## R_M over the trim range
+
+- The held point of the slow corner's trimmed code (code 29, 85 C, 3.0 V) needed
+  V_C = 2.84 V, which left 0.16 V under VDD. A block bench sweeps one R_M unit's slope against
+  V_C at z = VCMZ with the real bias and references, and gm at every code
+  (build/headroom/rmvc.sp, rmvc2.sp). Calibrated on the 25 whole-circuit V_C values of the
+  full sign-off run build/pre, it predicts the whole circuit within 6 mV.
+- A shorter R_M everywhere cannot cover both ends. At L = 7 um the slow hot point has 0.345 V,
+  but the fast corner at -40 C, 3.0 V and code 1 needs V_C = 2.00 V, where the top of the z1
+  swing leaves triode, and THD of VO2 rose to 2.55% against 1.03% at L = 8 um
+  (build/headroom/L7_ff_m40_3p0_c1). Mobility roughly halves from -40 to 85 C.
+- R_M therefore gains a fifth unit from code 24 up (TRIM[4:3] = 11), placed in rm_return on
+  its output, with its gates switched so that no switch carries signal current. A fifth
+  mirror leg, switched at its gate outside the servo loop, returns its DC, and the preset
+  cuts I_T to 4/5 by a switched diode leg. The slow hot point then needs V_C = 2.550 V, which
+  leaves 0.450 V (build/headroom/trimrm_c29_ss_85_3p0). Over every code and held point the
+  block bench gives V_C from 2.088 to 2.705 V. Frequency at codes 24 to 31 falls by about
+  0.3%.
+- A quarter-unit replica for the fifth unit's return put its gate capacitance on the replica
+  node, and the return servo's margin fell from 65.8 to 58.7 degrees at ss_cold. The switched
+  leg outside the loop keeps 65.8 degrees and 0.028 uA of error
+  (build/headroom/trimrm_rmretext_ss_cold, trimrm_rmretext2_ss_cold).
+- Code 0 at ss_cold needs V_C = 2.197 V, below the triode edge (unit HD2 3.8%), which
+  explains the 2.44% THD of VO2 of the start0 run at ss_cold in build/pre.
 
 ## Open failures
 
+Figures from the sign-off run of livquad.toml on the working tree of the commit that brought
+the extracted core into the whole circuit (build/signoff/livquad of that work).
+
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
-  In the clean CI run of 6767e2c 21 of the 24 quad samples settle (0.04 to 0.70 degrees, one
-  at 3.84), three stop restarting or give no value, and one reads 71 degrees. The preset
-  bench reads 0.94 to 1.31 of equilibrium over 8 samples at tt. The replica cannot see
-  VDIBA1's own gm mismatch, and its slope servo lacks margin.
-- V_C ripple in the agcloop bench is 5.03 mV at ss_cold against 2 mV (same run). Not
-  analysed yet.
-- The clean CI run took 51 minutes and 373 CPU-minutes, against 30 minutes and 150.
+  11 of the 24 quad samples settle (0.12 to 1.00 degrees). In samples 1, 2, 3 and 8 at every
+  corner and sample 4 at ss_cold the V_C preset lies far above equilibrium (2.74 V against
+  about 2.40 V in tt sample 1, build/diag/q), the oscillation dies to about 1 mV within 6 us
+  of release, and the integrator has not brought it back by the end of the run. The presetmc
+  bench reads 0.988 to 1.250 over six samples at tt, and two are too damped to read. With
+  the servo in its limit cycle, 21 of 24 had settled, since the cycle pulled V_C low. The
+  replica sees neither VDIBA1's own gm mismatch nor the core, and its own small devices
+  spread the preset by about 0.1 V of V_C. I_T at 3.3 um in place of 3.4 um left samples 1
+  to 3 dead at tt as well (build/it33).
+- preset_code0 reads 0.924 at ss_cold, from the one-sided replica window.
+- Code 31 and the TRIM step up overshoot by 12.85% at ff_hot on the extracted core.
+- Power-up with EN high takes 66.7 us at ss_cold from the start of the ramp.
+- The agcloop stand-in reads the preset at 1.26 of its equilibrium at ss_cold and settles in
+  40.57 us, where the whole-circuit preset bench reads 1.018. An equilibrium that follows
+  R_DEG with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), since beta gm is
+  held flat over temperature by those ends and does not go as 1/R_DEG. The stand-in is to
+  take its equilibrium from the core.
+- The sign-off run took 62 minutes and 377 CPU-minutes, against 30 minutes and 150.
