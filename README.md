@@ -195,10 +195,10 @@ sign-off run of the Results.
 | `make bench BENCH=quad CORNER=ss_cold` | one bench at one corner |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The sign-off run of `signoff/livquad.toml` alone, on the working tree of the commit
-that brought the extracted core into the whole circuit, took 62 minutes on this 8-core
-machine and 377 CPU-minutes (user and system, with other runs sharing the machine), far over
-the 30 minutes and 150 CPU-minutes that CI is meant to take; on 2 cores expect over three
+CPU time. The clean `.ci/run` of the commit that brought the extracted core into the whole
+circuit (a fresh clone, empty HOME) exited 0 after 3211 s (53.5 minutes) of wall time on this
+8-core machine, with 22646 s (377 minutes) of CPU time, user and system, far over the 30
+minutes and about 150 CPU-minutes that CI is meant to take; on 2 cores expect over three
 hours.
 
 ## Layout of the repository

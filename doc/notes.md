@@ -151,6 +151,10 @@ Figures here are schematic simulations at the corner named.
 - The buffer's margin fell from 63.3 degrees on the schematic to 60.17 extracted at ss_cold.
   Moving xmsf beside xmop cut the wiring on gp from 57 to 46 fF, which gives 60.66 degrees.
   The vx node costs 1.9 degrees for each 11.5 fF, so it is kept short.
+- In the whole circuit the extracted core lowers the frequency by 0.18, 0.08 and 0.29% at tt,
+  ss_cold and ff_hot and moves the quadrature error at code 16 by +0.16, -0.18 and +0.33
+  degrees, to 0.21, 0.23 and 0.68 degrees (schematic runs build/schcmp against the sign-off
+  run of the commit that brought the extracted core in). THD moves by at most 0.03 points.
 
 ## Simulation cost
 
