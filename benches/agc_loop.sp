@@ -24,10 +24,12 @@ vzoff vzpre vcmz 0.118
 * G_M is the slope of a kit R_M unit (four in the core) at VCMZ, so it follows the
 * corner. G_eq = 27 uS scales with an rppd, as gm1 does. Before EN the envelope is
 * held at 0.7 of the final amplitude, as the z1 preset does.
-ezp zp 0 vcmz 0 1 0.01
-ezm zm 0 vcmz 0 1 -0.01
-vzp zp zpi 0
-vzm zm zmi 0
+* The 10 mV offsets sit in the sensing sources, because an E source given a gain and a
+* second number reads both as polynomial coefficients.
+ezp zp 0 vcmz 0 1
+ezm zm 0 vcmz 0 1
+vzp zp zpi -0.01
+vzm zm zmi 0.01
 xrp1 zpi vc 0 0 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp2 zpi zpi 0 0 sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrm1 zmi vc 0 0 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# The proposal comes from code 16 on the whole circuit and a gm sweep of one bank,
-# in place of the model's, until the model is built.
 
 set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts trim_logic.tcl]
+source [file join $root scripts runs.tcl]
+source [file join $root scripts model.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -19,123 +19,34 @@ set dir $env(SIGNOFF_DIR)
 set stop_us 160
 set frequency_stop_us 100
 set target 1.0e6
+set osdi [file join $root build model livquad.osdi]
 
 # DECKS
 # Each run is the whole-circuit fixture with its code, temperature, supply and length set.
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-set header_lines {}
-foreach line [split [read_file $env(SIGNOFF_HEADER)] "\n"] {
-    if {[regexp -nocase {^\s*\.(temp|param\s+vdd\s*=)} $line]} continue
-    lappend header_lines $line
-}
-
-proc write_header {handle title temp vdd} {
-    global header_lines env
-    puts $handle $title
-    puts $handle [join $header_lines "\n"]
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-}
+set header_lines [runs::header $env(SIGNOFF_HEADER)]
 
 proc write_deck {name code temp vdd stop_us} {
-    global dir
-    set handle [open [file join $dir $name.sp] w]
-    write_header $handle "Livquad trim run $name, code $code, $temp C, $vdd V" $temp $vdd
-    puts $handle ".include benches/fixture.sp"
-    puts $handle ".control"
-    puts $handle "set wr_singlescale"
-    puts $handle "set wr_vecnames"
-    puts $handle "save v(vo1) v(vo2) v(vcm) v(en) v(en_ref) i(vdd) i(vddd) v(xdut.vc)"
-    foreach bit {4 3 2 1 0} {
-        puts $handle "alterparam b$bit=[expr {($code >> $bit) & 1}]"
-    }
-    puts $handle "reset"
-    puts $handle "tran 2n ${stop_us}u 0 10n"
-    puts $handle "let vo1d = v(vo1) - v(vcm)"
-    puts $handle "let vo2d = v(vo2) - v(vcm)"
-    puts $handle "let enh = v(en) - v(en_ref)"
-    puts $handle "let idd = -i(vdd) - i(vddd)"
-    puts $handle "wrdata $name.dat vo1d vo2d enh idd"
-    puts $handle "meas tran vc_v avg v(xdut.vc) from=[expr {$stop_us - 10}]u to=${stop_us}u"
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
-}
-
-# Transconductance of one VDIBA with its bank at every code, from the block bench
-proc write_gm_deck {name} {
-    global dir root
-    set lines [split [read_file [file join $root benches trim_gm.sp]] "\n"]
-    set handle [open [file join $dir $name.sp] w]
-    write_header $handle "Livquad trim gm sweep, 27 C, 3.3 V" 27 3.3
-    foreach line [lrange $lines 1 end] {
-        if {[string trim $line] eq ".endc"} {
-            puts $handle "let k = 0"
-            puts $handle "while k < 32"
-            puts $handle "  let g = gmv\[k\]"
-            puts $handle "  echo gm_code \$&k = \$&g"
-            puts $handle "  let k = k + 1"
-            puts $handle "end"
-        }
-        puts $handle $line
-    }
-    close $handle
-}
-
-proc read_gm {name} {
-    global dir
-    set result {}
-    foreach {match code value} [regexp -all -inline -line {^gm_code (\d+) = (\S+)\s*$} \
-            [read_file [file join $dir $name.log]]] {
-        dict set result $code [expr {$value * 1e-6}]
-    }
-    return $result
+    global dir header_lines env
+    runs::write_run [file join $dir $name.sp] "Livquad trim run $name, code $code, $temp C, $vdd V" \
+        $header_lines $env(SIGNOFF_NETLIST) $code $temp $vdd $stop_us
 }
 
 # RUNS
 # Runs in one batch go in parallel, one ngspice thread each.
 proc run_batch {names} {
     global dir
-    set channels {}
-    foreach name $names {
-        lappend channels [open "|ngspice -b -o [file join $dir $name.log] $name.sp 2>@1" r]
-    }
-    foreach name $names channel $channels {
-        set echo [read $channel]
-        if {[catch {close $channel} message]} {
-            error "run $name exited with an error: $message"
-        }
-        set log "$echo[read_file [file join $dir $name.log]]"
-        if {[regexp -nocase -line {^.*(timestep too small|^error|fatal).*$} $log match]} {
-            error "run $name failed: $match"
+    dict for {name failure} [runs::batch $dir $names] {
+        if {$failure ne {}} {
+            error $failure
         }
     }
-}
-
-proc write_spiceinit {} {
-    global dir env root
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $handle
 }
 
 set results [dict create]
 proc measure {name mode} {
     global dir results
     set figures [figures $mode [file join $dir $name.dat]]
-    if {![regexp -line {^vc_v\s*=\s*(\S+)} [read_file [file join $dir $name.log]] -> vc]} {
+    if {![regexp -line {^vc_v\s*=\s*(\S+)} [runs::read_file [file join $dir $name.log]] -> vc]} {
         error "run $name printed no V_C"
     }
     lappend figures vc_v $vc
@@ -149,38 +60,35 @@ proc frequency {name} {
 }
 
 cd $dir
-write_spiceinit
+runs::write_spiceinit $dir
 
 # PROPOSAL AT 27 C AND 3.3 V
-# Code 16 on the whole circuit and the gm sweep of one bank run side by side. The
-# frequency goes as gm, so the sweep scales the code-16 frequency to every code.
-write_deck code_16 16 27 3.3 $frequency_stop_us
-write_gm_deck gm_sweep
-run_batch {code_16 gm_sweep}
-set transconductances [read_gm gm_sweep]
-measure code_16 quad
-set untrimmed [expr {100.0 * ([frequency code_16] / $target - 1.0)}]
-set proposal [trim::propose [frequency code_16] $transconductances $target]
+# The model takes its parameters from the block benches at 27 C and 3.3 V on this corner's
+# process, and proposes the code whose frequency lies nearest to the target.
+set parameters [model::extract $dir $header_lines $env(SIGNOFF_NETLIST) 27 3.3]
+model::write_sweep [file join $dir model_sweep.sp] $osdi $parameters 3.3
+set model_frequencies [model::read_sweep [runs::run $dir model_sweep]]
+set proposal [trim::propose $model_frequencies $target]
 
 # PROPOSAL AND NEIGHBOURS
+# Code 16 runs beside them where it is not one of them, so the untrimmed figure is the
+# transistors' own.
 set tried [trim::neighbours $proposal]
-set new_runs {}
-foreach code $tried {
-    if {$code != 16} {
-        write_deck code_$code $code 27 3.3 $frequency_stop_us
-        lappend new_runs code_$code
-    }
+set runs {}
+foreach code [lsort -integer -unique [concat $tried 16]] {
+    write_deck code_$code $code 27 3.3 $frequency_stop_us
+    lappend runs code_$code
 }
-if {[llength $new_runs] > 0} {
-    run_batch $new_runs
-}
+run_batch $runs
 set frequencies {}
 foreach code $tried {
-    if {$code != 16} {
-        measure code_$code quad
-    }
+    measure code_$code quad
     dict set frequencies $code [frequency code_$code]
 }
+if {16 ni $tried} {
+    measure code_16 quad
+}
+set untrimmed [expr {100.0 * ([frequency code_16] / $target - 1.0)}]
 lassign [trim::best $frequencies $target] best
 
 # BEST CODE IN FULL, AND HELD OVER TEMPERATURE AND SUPPLY

@@ -7,27 +7,19 @@ proc trim::positive {value} {
     expr {[string is double -strict $value] && ![catch {expr {$value > 0 && $value < 1e30}} ok] && $ok}
 }
 
-# Proposal from the frequency at code 16 and the transconductance at every code.
-# Both banks take the code, so the frequency goes as gm. Returns the code whose
-# predicted frequency lies nearest to target.
-proc trim::propose {f16 transconductances target} {
-    if {![trim::positive $f16]} {
-        error "no frequency at code 16"
-    }
-    for {set code 0} {$code < 32} {incr code} {
-        if {![dict exists $transconductances $code]} {
-            error "no transconductance at code $code"
-        }
-        set gm [dict get $transconductances $code]
-        if {![trim::positive $gm]} {
-            error "transconductance '$gm' at code $code"
-        }
-    }
-    set gm16 [dict get $transconductances 16]
+# Proposal from the model's frequency at every code: the code whose frequency lies
+# nearest to target on a log scale
+proc trim::propose {frequencies target} {
     set best {}
     for {set code 0} {$code < 32} {incr code} {
-        set predicted [expr {$f16 * [dict get $transconductances $code] / $gm16}]
-        set distance [expr {abs(log($predicted / $target))}]
+        if {![dict exists $frequencies $code]} {
+            error "no model frequency at code $code"
+        }
+        set f [dict get $frequencies $code]
+        if {![trim::positive $f]} {
+            error "model frequency '$f' at code $code"
+        }
+        set distance [expr {abs(log($f / $target))}]
         if {$best eq {} || $distance < [lindex $best 1]} {
             set best [list $code $distance]
         }

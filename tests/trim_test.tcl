@@ -9,40 +9,46 @@ proc check {name got want} {
     pass_if $name [expr {$got eq $want}] "'$got' where '$want' was wanted"
 }
 
-# Geometric bank of 1.8% steps in gm, with code 16 at 9 uS
-proc bank {} {
+# Model sweep with 1.8% steps and code 16 at f16
+proc sweep {f16} {
     set result {}
     for {set code 0} {$code < 32} {incr code} {
-        dict set result $code [expr {9e-6 * pow(1.018, $code - 16)}]
+        dict set result $code [expr {$f16 * pow(1.018, $code - 16)}]
     }
     return $result
 }
 
-# PROPOSAL FROM CODE 16 AND THE GM SWEEP
-check propose_typical [trim::propose 1.0e6 [bank] 1.0e6] 16
-check propose_slow [trim::propose 0.85e6 [bank] 1.0e6] 25
-check propose_fast [trim::propose 1.2e6 [bank] 1.0e6] 6
-check propose_below_all [trim::propose 2.0e6 [bank] 1.0e6] 0
-check propose_above_all [trim::propose 0.5e6 [bank] 1.0e6] 31
+# PROPOSAL FROM THE MODEL
+check propose_typical [trim::propose [sweep 1.0e6] 1.0e6] 16
+check propose_slow [trim::propose [sweep 0.85e6] 1.0e6] 25
+check propose_fast [trim::propose [sweep 1.2e6] 1.0e6] 6
+check propose_below_all [trim::propose [sweep 2.0e6] 1.0e6] 0
+check propose_above_all [trim::propose [sweep 0.5e6] 1.0e6] 31
+# Nearest on a log scale: 1.0198 lies nearer than 0.9804 (ln 0.01961 against 0.01980),
+# though not on a linear one
+check propose_log [trim::propose [dict replace [sweep 0.5e6] 30 0.9804e6 31 1.0198e6] 1.0e6] 31
+check propose_log_swapped [trim::propose [dict replace [sweep 0.5e6] 30 1.0198e6 31 0.9804e6] 1.0e6] 30
 # A 2% step at code 20 moves every code above it
-set stepped [bank]
+set stepped [sweep 0.9e6]
 for {set code 20} {$code < 32} {incr code} {
     dict set stepped $code [expr {[dict get $stepped $code] * 1.02}]
 }
-check propose_step [trim::propose 0.75e6 $stepped 1.0e6] 31
-check propose_step_mid [trim::propose 0.9e6 $stepped 1.0e6] 21
+check propose_step [trim::propose $stepped 1.0e6] 21
 set reversed {}
-foreach code [lreverse [dict keys [bank]]] {
-    dict set reversed $code [dict get [bank] $code]
+foreach code [lreverse [dict keys [sweep 0.85e6]]] {
+    dict set reversed $code [dict get [sweep 0.85e6] $code]
 }
-check propose_order [trim::propose 0.85e6 $reversed 1.0e6] 25
-set missing [bank]
+check propose_order [trim::propose $reversed 1.0e6] 25
+set missing [sweep 1.0e6]
 dict unset missing 7
-expect_error propose_missing {trim::propose 1.0e6 $missing 1.0e6} "no transconductance at code 7"
-set garbled [bank]
+expect_error propose_missing {trim::propose $missing 1.0e6} "no model frequency at code 7"
+set garbled [sweep 1.0e6]
 dict set garbled 3 nan
-expect_error propose_garbled {trim::propose 1.0e6 $garbled 1.0e6} "transconductance 'nan'*"
-expect_error propose_no_frequency {trim::propose {} [bank] 1.0e6} "no frequency*"
+expect_error propose_garbled {trim::propose $garbled 1.0e6} "model frequency 'nan' at code 3"
+set negative [sweep 1.0e6]
+dict set negative 12 -1.0e6
+expect_error propose_negative {trim::propose $negative 1.0e6} "model frequency '-1.0e6' at code 12"
+expect_error propose_empty {trim::propose {} 1.0e6} "no model frequency at code 0"
 
 # NEIGHBOURS AND BEST
 check neighbours_mid [trim::neighbours 12] {11 12 13}

@@ -127,7 +127,16 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 - `signoff` is required. It is the project's sign-off and judges every row of the
   specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
-- ngspice 45 with the kit's OSDI models, Tcl 8.6 and GNU make.
+- ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Tcl 8.6 and GNU make.
+- OpenVAF, which compiles the behavioural model `model/livquad.va` (`make model`).
+- Icarus Verilog 13 (iverilog, vvp and its ivlng co-simulation library for ngspice), which
+  runs the meter's testbenches and co-simulates the meter RTL with the model and with the
+  transistors.
+- Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, which
+  take the meter through the kit's stock flow (`make flow`). The flow's own `make lvs` is
+  not used.
+- gnuplot, for `make plots` only. The target installs Debian's gnuplot-nox where it is
+  missing.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Drawn core
@@ -191,8 +200,13 @@ sign-off run of the Results.
 | `make layout` | writes build/gds/vdiba.gds |
 | `make rules` | LU.b and wide-metal spacing on the drawn core, with the rule script's own tests |
 | `make extracted` | Magic's netlist of the drawn core and the copy with its fingers merged |
+| `make model` | compiles the behavioural model to build/model/livquad.osdi |
+| `make rtl` | lints the meter RTL with Icarus and Yosys |
+| `make flow` | the meter through the stock OpenROAD flow, with its slack at both corners |
 | `make sim` | the whole circuit at typical (`osc` bench) with its table of figures |
 | `make bench BENCH=quad CORNER=ss_cold` | one bench at one corner |
+| `make plots` | runs its own simulations and draws the PNG plots in `doc/` |
+| `make records` | the records too long for CI, written to `doc/records.md` |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
 CPU time. The clean `.ci/run` of the commit that brought the extracted core into the whole
@@ -208,12 +222,10 @@ hours.
 | `spice/` | one hand-written subcircuit per block, and the top level `livquad` |
 | `benches/` | ngspice decks, the shared whole-circuit fixture, the trim search and the crossing configuration |
 | `layout/` | the drawn core's KLayout script, its picture and the rule script |
-| `scripts/` | Tcl measurement of the whole-circuit tables, the trim logic and the finger merge |
-| `tests/` | known-answer tests of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `model/` | the behavioural model in Verilog-A |
+| `rtl/` | the test-mode meter `livquad_meter` in SystemVerilog |
+| `flow/` | the meter's design configuration and constraints for the stock OpenROAD flow |
+| `scripts/` | Tcl measurement of the whole-circuit tables, the trim logic, the model's parameters, the finger merge, the flow and the plots |
+| `tests/` | known-answer tests of the scripts, the meter's testbenches in `tests/meter/`, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design-review table, design notes, crossing runs and the layout picture |
-
-## Not built yet
-
-The Verilog-A model, the test-mode meter with its flow and bench, the second circuit fault
-and the logic fault are not built. Their rows stand in `signoff/pending`.
+| `doc/` | datasheet, design-review table, design notes, crossing runs, records and plots |

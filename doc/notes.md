@@ -106,6 +106,22 @@ Figures here are schematic simulations at the corner named.
   to 3.8 mV at each corner.
 - The slicer bench counted a high level at the start of its window as an edge, which gave
   4 edges in place of 3 on a shifted window. It now counts edges only.
+- The agcloop stand-in sensed its R_M unit at 1.0 V plus and minus 9.2 mV at tt, not at
+  VCMZ plus and minus 10 mV. Its sensing sources were written as `e... vcmz 0 1 0.01`, which
+  ngspice reads as a polynomial, 1 + 0.01 V(vcmz). The G_eq of 27 uS had been set against
+  those points. With the offsets moved into the series sources, the stand-in reads the
+  preset at 1.28, 1.40 and 1.17 of its equilibrium at tt, ss_cold and ff_hot, settles in
+  58.3, 89.5 and 37.4 us and overshoots by 54 to 75% (build/loop2/fix_*), while the
+  whole-circuit preset bench reads 1.085, 1.018 and 1.084 and every whole-circuit start-up
+  at code 16 is met.
+- G_eq taken from two copies of the core at DC (input steps of plus and minus 10 mV for
+  gm1, z held 10 mV off VCMZ for beta) gave 27.4, 25.2 and 29.8 uS. The stand-in then read
+  the preset at 1.22, 1.12 and 1.32 and settled in 41.6, 25.0 and 84.7 us (build/loop2/tt,
+  ss_cold, ff_hot). The DC equilibrium lacks the excess phase of the buffers and VDIBAs,
+  which the whole circuit pays with about 0.07 V more V_C at tt and more at ff_hot. That
+  version also cost 4.5 minutes a run against 2.5, and was not kept. The loop's settling
+  with those lags is the model's (settle_us), and the stand-in's rows stand in
+  `signoff/pending`.
 
 ## Top level and measurement
 
@@ -361,6 +377,42 @@ that extra cost is rejected steps too.
 - Code 0 at ss_cold needs V_C = 2.197 V, below the triode edge (unit HD2 3.8%), which
   explains the 2.44% THD of VO2 of the start0 run at ss_cold in build/pre.
 
+## Model
+
+- The model carries gm1 and gm2 at code 16 with the 32-code table of one bank, a
+  first-order lag on each transconductor, C1, C2, R_S and the z-node parasitics (about
+  0.20 pF on z1 and 0.06 pF on z2, with the fifth R_M unit's from code 24), each buffer as
+  beta with a second-order response, R_M against V_C, the detector, the integrator, the EN
+  holds and the code-scaled V_C preset. Every parameter comes from a block deck at the
+  bench's corner. None is fitted to a whole-circuit run.
+- The first block decks fed the blocks from ideal 5 uA sources. At ss_cold the real bias
+  gives 3.84 uA, and with the ideal source beta read 2.9% high, the buffer's lag 2.5 degrees
+  where the real bias gives 4.65, and gm 2.3% high, which put the model about 5% off. The
+  model's decks now take bias_cgm and vcm_ref themselves.
+- Gear integration at 5 ns steps read the model's frequency 0.06% low at 1.3 MHz, so the
+  model runs use trapezoidal integration.
+- The model against the transistors at code 16 (100 us whole-circuit run of the model bench):
+  1.0030 against 0.99917 MHz at tt (0.38%), 0.80244 against 0.80102 at ss_cold (0.18%) and
+  1.2770 against 1.2697 at ff_hot (0.58%), in `signoff sim` runs copied to
+  build/model_work/runs/model_*.
+- The largest step of the model's sweep first read 1.79% at tt. ngspice prints a frequency
+  under 1 MHz as an integer, and Tcl divided two such values as integers, so every step
+  below 1 MHz read 0 and a falling step read 100% (seen with the planted trim-leg fault,
+  build/lead/fault_model_tt). The division is now in floating point, a test reads the step of
+  an integer-printed sweep. The model sweep kept as that test's input, from tt, steps by at
+  most 1.81%.
+
+## Test-mode meter
+
+- Icarus runs only one d_cosim instance in an ngspice run ("This VVP simulation has already
+  run and can not be reused"), so the tester and the meter share one instance in the
+  bisection bench, and only CLK, FIN, EN and TRIM cross the bridges.
+- The model's FOUT sits at exactly VDDD/2 while EN is low, and a bridge with two thresholds
+  fed an unknown into the counter. The bridge into the meter has one threshold at 0.6 V.
+- The gate counts a FIN edge that comes after the first CLK edge that sees START high and no
+  later than GATE_CYCLES edges after it. DONE rises two CLK edges after the gate closes,
+  because of the synchroniser.
+
 ## Open failures
 
 Figures from the sign-off run of livquad.toml on the working tree of the commit that brought
@@ -379,9 +431,9 @@ the extracted core into the whole circuit (build/signoff/livquad of that work).
 - preset_code0 reads 0.924 at ss_cold, from the one-sided replica window.
 - Code 31 and the TRIM step up overshoot by 12.85% at ff_hot on the extracted core.
 - Power-up with EN high takes 66.7 us at ss_cold from the start of the ramp.
-- The agcloop stand-in reads the preset at 1.26 of its equilibrium at ss_cold and settles in
-  40.57 us, where the whole-circuit preset bench reads 1.018. An equilibrium that follows
-  R_DEG with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), since beta gm is
-  held flat over temperature by those ends and does not go as 1/R_DEG. The stand-in is to
-  take its equilibrium from the core.
-- The sign-off run took 62 minutes and 377 CPU-minutes, against 30 minutes and 150.
+- The agcloop stand-in, with its R_M sense points mended, reads the preset at 1.17 to 1.40
+  of its equilibrium and misses settling and overshoot (amplitude loop, above). Before the
+  mend it read 1.26 at ss_cold and settled in 40.57 us. An equilibrium that follows R_DEG
+  with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), and one taken from two
+  copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
+- The clean CI run took 3211 s and 377 CPU-minutes, against 30 minutes and 150.

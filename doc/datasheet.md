@@ -1,0 +1,226 @@
+# Livquad datasheet
+
+Livquad is a 1 MHz quadrature sine source for an impedance-sensor readout, in IHP SG13G2
+on sg13_hv devices at 3.3 V. Two outputs, VO1 and VO2, are 1.0 Vpp sines around VCM with
+VO2 leading VO1 by 90 degrees. An amplitude loop holds the amplitude at the setpoint VSET, a
+5-bit code TRIM[4:0] sets the frequency in steps under 2%, and FOUT gives VO1 as a 1.2 V
+clock for the test-mode frequency meter `livquad_meter`, a separate digital top in the VDDD
+domain.
+
+The core is the two-VDIBA MOS-C oscillator with two grounded cap_cmim capacitors. A grounded
+resistor R_M of two triode NMOS sets the condition of oscillation and the transconductance of
+the second VDIBA sets the frequency:
+
+    s^2 C1 C2 + s C2 (G_M - beta gm1) + beta^2 gm1 gm2 = 0
+    oscillation at G_M = beta gm1,  w0 = beta sqrt(gm1 gm2 / (C1 C2))
+
+with beta = 3 the gain of each VDIBA's w buffer. Both trim banks take the same code, so
+gm1 = gm2 at every code and the balance of VO1 and VO2 does not move with the trim.
+
+## Block diagram
+
+```
+            +------------------------- VO2 (w of VDIBA1) ---------------------+
+            |                                                                 |
+ VO1 ->[p] VDIBA1 [z]--z1--+-- C1 3.9 pF           VO2 ->[n] VDIBA2 [z]--z2--+-- R_S -- C2 4.35 pF
+ VO2 ->[n] gm(TRIM)        +-- R_M (V_C)           VCM ->[p] gm(TRIM)        +-- hold to VCMZ
+           [w]-> VO2       +-- rm_return                     [w]-> VO1
+                           +-- hold to VZPRE                   |
+                                                               +-> peak_det -> agc_int -> V_C
+                                                               +-> slicer -> FOUT (VDDD)
+ bias_cgm    constant-gm reference on rppd, seven 5 uA legs
+ vcm_ref     VCM = 0.58 VDD, VCMZ = V_T + 0.32 V, VZPRE above VCMZ
+ trim_bank   one per VDIBA: TRIM[4:3] thermometer output legs, TRIM[2:0] binary diode legs
+ rm_return   returns R_M's DC current into z1, and adds a fifth R_M unit from code 24 up
+ preset      internal enable (EN and a power-on delay) and the V_C preset
+```
+
+The drawn core is one VDIBA with its R_M pair, used in both places. Its picture is under
+"Drawn core" below.
+
+## Ports
+
+| Port | Dir | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.3 V | analog supply and ground |
+| VDDD | supply | 1.2 V | slicer output supply |
+| EN | in | 3.3 V CMOS | low holds z1, z2, the detector and V_C at their presets, high runs |
+| TRIM[4:0] | in | 3.3 V CMOS | frequency code for both banks, 16 at mid range |
+| VSET | in | analog | amplitude setpoint, VSET - VCM = 0.50 V for 1.0 Vpp, gates only |
+| VCM | out | analog | output common mode, 0.58 VDD, gates only |
+| VO1, VO2 | out | analog | quadrature outputs, VO2 leads |
+| FOUT | out | 1.2 V CMOS | VO1 sliced and shifted to VDDD |
+
+`livquad_meter` ports (VDDD domain):
+
+| Port | Dir | Function |
+|---|---|---|
+| CLK | in | 10 MHz reference clock |
+| RST_N | in | asynchronous reset, active low |
+| FIN | in | FOUT of the oscillator, asynchronous |
+| START | in | a rising edge starts a count of 8192 CLK periods |
+| LOAD, SDI | in | while LOAD is high, SDI shifts into the window register on each CLK edge |
+| DONE | out | high from the end of the count to the next START |
+| SDO | out | the count, most significant bit first, one bit each CLK period after DONE rises |
+| PASS | out | high with DONE when the count lies inside the window |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Load on VO1 and VO2, to the front end's VCM-level node | | 10 kOhm in parallel with 10 pF | | |
+| VSET - VCM | | 0.50 | | V |
+| Source resistance of VSET | | | 100 | kOhm |
+| Supply ramp | | 10 | | us |
+| CLK of the meter | | 10 | | MHz |
+
+The corners of every figure below are tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V,
+-40 C, resistors, capacitors and HBTs at wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, bcs,
+VDDD 1.32 V).
+
+## Start-up
+
+Both supplies may ramp together. An internal enable, EN combined with a power-on delay,
+drives the holds, the detector reset and the V_C preset. While it is low, z1 is held at
+VZPRE, z2 at VCMZ, and V_C at a preset a few percent on the damped side of equilibrium that
+follows the trim code. The power-on delay releases about 24.5 us after the supply ramp
+starts at tt and about 30 us at ss_cold, once V_C at code 0, the slowest case, is within 1%
+of its preset.
+
+- EN should rise at least 30 us after the supply ramp starts. An earlier EN, or EN tied
+  high, waits for the internal release, and the part then starts as from an EN edge.
+- After EN rises the precharge on C1 starts the oscillation at once, the amplitude sags a
+  little while the integrator winds down, and then rises to its final value from below.
+- EN low for 5 us is enough for a restart. V_C keeps its running value, so a restart
+  starts near equilibrium.
+
+## Trim
+
+TRIM[4:0] sets both transconductors through their banks. TRIM[4:3] switch three graded
+output legs through a thermometer decoder, and TRIM[2:0] switch binary diode legs, so the
+frequency rises with the code in steps under 2%. The untrimmed frequency (code 16) spreads
+with the kit's resistor and capacitor corners from about 0.80 MHz at ss_cold to about
+1.27 MHz at ff_hot, and the code range covers that spread at 27 C and 3.3 V.
+
+- TRIM may change only while EN is low, and EN may rise 15 us after the change.
+- A frequency count (START of the meter) must come at least 60 us after EN rises.
+
+The tester's sequence with `livquad_meter`:
+
+1. Hold EN low, set TRIM, and raise EN.
+2. Load the window on SDI with LOAD high (32 bits: the low bound, then the high bound, each
+   16 bits with the most significant bit first).
+3. At least 60 us after EN rises, raise START. The meter counts the rising edges of FIN
+   over 8192 CLK periods (819.2 us, about 819 counts at 1.00 MHz, 0.12% a count).
+4. When DONE rises, PASS tells whether the count lies inside the window, and the count
+   follows on SDO, most significant bit first, one bit each CLK period.
+5. Drop EN, move TRIM one bisection step toward the window, and repeat. Five bits take
+   about six reads.
+
+## Load return and setpoint
+
+The output loads (10 kOhm in parallel with 10 pF on each output) must return to the front
+end's own VCM-level node, never to VSS or to the VCM pin, because the VCM pin drives gates
+only. VSET is referred to that node. It also drives gates only, so a source resistance of up
+to 100 kOhm does not move the amplitude. The amplitude is 2 (VSET - VCM) peak to peak.
+
+## Blocks
+
+Every block is a hand-written subcircuit in `spice/`, one a file. The figures are from the
+block benches of the sign-off run named under "Electrical characteristics".
+
+### vdiba (drawn core)
+
+A source-degenerated, cascoded NMOS pair with PMOS mirror loads forms z, and a class-AB
+buffer forces w - VCM = -beta (z - VCMZ) with beta = 3. VDIBA1 also holds the R_M pair.
+
+| Port | Function |
+|---|---|
+| vdd, vss | supplies |
+| ib | 5 uA bias input |
+| p, n | transconductor inputs |
+| z | transconductor output, the integrating node |
+| w, ws | buffer output and its sense |
+| vcm, vcmz | output and z-node common modes |
+| rm, vc | R_M pair node and its gate voltage (rm tied to vss in VDIBA2) |
+| pga, pgb, pda, pdb, poa, pob | mirror gates, diode and output nodes shared with trim_bank |
+
+### trim_bank
+
+| Port | Function |
+|---|---|
+| vdd, vss | supplies |
+| t4 .. t0 | TRIM code, 3.3 V logic |
+| pga, pgb, pda, pdb, poa, pob | to the VDIBA's two mirrors |
+
+### bias_cgm
+
+A beta multiplier on rppd with a start-up pull-up, copied into seven 5 uA legs.
+
+| Port | Function |
+|---|---|
+| vdd, vss | supplies |
+| ib1 .. ib7 | 5 uA sinks for the VDIBAs, rm_return, vcm_ref, peak_det, preset with agc_int, and the slicer |
+
+### vcm_ref
+
+| Port | Function |
+|---|---|
+| vdd, vss, ib | supplies and bias |
+| vcm | 0.58 VDD from an rppd divider |
+| vcmz | about V_T + 0.32 V from a diode-connected hv NMOS, through a follower |
+| vzpre | z1 preset level above VCMZ, through a follower |
+
+### rm_return
+
+A replica R_M unit held at VCMZ by a servo returns four times its DC current into z1, so
+VDIBA1 sees no DC load from R_M. From code 24 up it adds a fifth R_M unit on z1.
+
+| Port | Function |
+|---|---|
+| vdd, vss, ib | supplies and bias |
+| vcmz, vc | operating point of the replica |
+| ret | current return into z1 |
+| t4, t3 | TRIM[4:3], for the fifth unit |
+
+### peak_det
+
+| Port | Function |
+|---|---|
+| vdd, vss, ib | supplies and bias |
+| in, vcm | VO1 and its common mode |
+| vset | amplitude setpoint, gates only |
+| en | internal enable; low resets both holds |
+| det, rep | full-wave peak and its replica from VSET |
+
+### agc_int
+
+| Port | Function |
+|---|---|
+| vdd, vss, ib | supplies and bias |
+| det, rep | detector outputs |
+| en | internal enable |
+| vcmz, r | summing-node reference and the preset's input |
+| vc | the R_M gate voltage V_C |
+
+### preset
+
+| Port | Function |
+|---|---|
+| vdd, vss, nb | supplies and bias |
+| en | EN pin |
+| t4 .. t0 | TRIM code |
+| vcmz, vzpre | references |
+| vc, r, rb, rbs | V_C and the integrator's summing nodes |
+| act, enint | hold drive (high while held) and internal enable |
+
+### slicer
+
+| Port | Function |
+|---|---|
+| vdd, vss, vddd, ib | supplies and bias |
+| in, vcm | VO1 and its common mode |
+| fout | VO1 sliced, 0 to VDDD |
