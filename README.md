@@ -39,11 +39,11 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 ## Results
 
 Every whole-circuit figure below is on the extracted core (the drawn VDIBA in both places,
-the other blocks as schematics), from the sign-off run of `signoff/livquad.toml` on the
-working tree of the commit that brought the extracted core into the whole circuit
-(build/signoff/livquad of that work). The clean CI run on that commit repeats these runs; its
-time is given under Running. There is no model yet. Rows not met stand in `signoff/pending`
-with their reasons.
+the other blocks as schematics), from the clean CI run of the commit that added the model
+and the meter (`signoff run signoff/livquad.toml` in a fresh clone), whose time is given
+under Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
+reasons. The datasheet, `doc/datasheet.md`, gives the same figures for a designer who
+integrates the IP.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -59,6 +59,13 @@ with their reasons.
 | trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.60 (code 30) | 0.72 (code 2) |
 | trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.23 | 2.73 | 3.08 |
 | trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.09 | -19.9 | 27.6 |
+| trim_step, model | largest step of the 32-code sweep (%) | 2 | 1.81 | 1.81 | 1.80 |
+| trim_reach_low, _high, model | lowest and highest frequency (MHz) | below and above 1.0 | 0.765, 1.288 | 0.612, 1.031 | 0.973, 1.639 |
+| model_freq | model against transistors at code 16 (%) | 3 | 0.38 | 0.18 | 0.58 |
+| model_settle, model | amplitude-loop settling to 2% (us) | reported | 56.5 | 70.3 | 42.0 |
+| testmode | meter count against FOUT's edges in its gate (counts) | 1 | 0 | 0 | 0 |
+| meter_failures, meter_reset, meter_reads | meter bench around the model (tt only) | 0, 0, 6 | 0, 0, 5 | | |
+| flow_violations, setup and hold slack | meter through the stock flow, 5% derate (ns) | 0, positive | 0 violations; slow 78.77 and 0.297, fast 79.49 and 0.124 | | |
 | amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.004, 0.993 | 0.998, 0.974 | 1.008, 1.004 |
 | balance_trimmed | (dB) | 0.5 | 0.10 | 0.22 | 0.03 |
 | buffer_pm | buffer phase margin (deg) | 60 | 61.2 | 60.7 | 60.9 |
@@ -79,8 +86,8 @@ with their reasons.
 | rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
 | trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.702, 1.84 | 1.701, 1.84 | 1.702, 1.83 |
 | detector_error (own) | detector and replica error (mV) | 10 | 0.12 | 1.44 | -0.43 |
-| agc_loop_settle, agc_loop_overshoot (own) | envelope stand-in (us, %) | 40, 10 | 27.1, 6.4 | 40.6, 3.0 | 22.5, 0.01 |
-| agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.71 | 0.73 | 0.78 |
+| agc_loop_settle, agc_loop_overshoot (own) | envelope stand-in (us, %) | 40, 10 | 58.3, 73.5 | 89.5, 74.5 | 37.4, 54.5 |
+| agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.72 | 1.86 | 0.78 |
 | vcmz_follower_pm, vzpre_follower_pm (own) | (deg) | 60 | 80.0, 98.8 | 83.4, 103.7 | 76.6, 94.9 |
 
 The slicer rows (8 edges, 31 to 32 ns, 49.9 to 50.0% duty, 17 to 21 mV of hysteresis), the
@@ -209,11 +216,16 @@ sign-off run of the Results.
 | `make records` | the records too long for CI, written to `doc/records.md` |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The clean `.ci/run` of the commit that brought the extracted core into the whole
-circuit (a fresh clone, empty HOME) exited 0 after 3211 s (53.5 minutes) of wall time on this
-8-core machine, with 22646 s (377 minutes) of CPU time, user and system, far over the 30
-minutes and about 150 CPU-minutes that CI is meant to take; on 2 cores expect over three
-hours.
+CPU time. The clean `.ci/run` of the commit that added the model and the meter (a fresh
+clone, empty HOME) exited 0 after 4561 s (76 minutes) of wall time on this 8-core machine,
+with 481 minutes of CPU time, user and system. `make plots` ran beside it for its first half
+hour, so the wall time is high, but the CPU time is the run's own. That is far over the 30
+minutes and about 150 CPU-minutes that CI is meant to take; on 2 cores expect about four
+hours. Its verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (72 of 80 rows, every miss on
+the pending list, the three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
+
+`make plots` took 53 minutes and 88 CPU-minutes, and `make records` at tt 64 minutes and 159
+CPU-minutes, each once on the working tree of that commit with other runs sharing the machine.
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 | agcloop.preset_ratio | reported | 1.30 | 1.06 | 1.03 | 1.33 |
 | preset.gpre_geq_0, _16, _31 | 1.0 to 1.15 | 1.055, 1.069, 1.125 | 1.081, 1.086, 1.060 | **0.986**, 1.063, 1.045 | 1.143, 1.134, 1.126 |
 
-Every block figure with a limit is met except the agcloop rows at ss_cold_high and ff_wcs, and the preset at code 0 at ss_bcs (0.986), which is the same one-sided replica window that gives 0.924 at ss_cold (signoff/pending, preset_code0). At ss_cold_high and ff_wcs the envelope stand-in of the agcloop bench reads the preset at 1.30 and 1.33 of its equilibrium, while the whole-circuit preset bench at the same crossings reads 1.07 and 1.13 at code 16. The stand-in's equilibrium conductance follows one rppd, and at these two crossings rppd moves against the transistors, so the stand-in misjudges the preset there. A stand-in whose equilibrium follows R_DEG with its rhigh ends was tried and read 1.34 at ss_cold, worse, since beta gm is held flat over temperature by those ends and does not go as 1/R_DEG. These two cases stand in `signoff/pending` (crossing_agcloop) until the stand-in takes its equilibrium from the core. The rm bench holds the typical V_C and VCMZ, so its HD2 at the slow crossings is not the running value, and its row stands at tt alone.
+Every block figure with a limit is met except the agcloop rows at ss_cold_high and ff_wcs, and the preset at code 0 at ss_bcs (0.986), which is the same one-sided replica window that gives 0.924 at ss_cold (signoff/pending, preset_code0). At ss_cold_high and ff_wcs the envelope stand-in of the agcloop bench reads the preset at 1.30 and 1.33 of its equilibrium, while the whole-circuit preset bench at the same crossings reads 1.07 and 1.13 at code 16. The stand-in's equilibrium conductance follows one rppd, and at these two crossings rppd moves against the transistors, so the stand-in misjudges the preset there. A stand-in whose equilibrium follows R_DEG with its rhigh ends was tried and read 1.34 at ss_cold, worse, since beta gm is held flat over temperature by those ends and does not go as 1/R_DEG. These two cases stand in `signoff/pending` (crossing_agcloop). The agcloop figures of this table were taken while the stand-in still sensed its R_M unit at 1.0 V rather than at VCMZ (design notes, amplitude loop). With that mended the stand-in misses its rows at the sign-off corners too, and the crossings were not run again. The rm bench holds the typical V_C and VCMZ, so its HD2 at the slow crossings is not the running value, and its row stands at tt alone.
 
 The tightest margins are at ss_bcs, where slow transistors meet small cmim capacitors:
 

@@ -81,6 +81,99 @@ The corners of every figure below are tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss,
 -40 C, resistors, capacitors and HBTs at wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, bcs,
 VDDD 1.32 V).
 
+## Electrical characteristics
+
+Whole-circuit figures are on the transistors with the drawn VDIBA core extracted in both
+places and the other blocks as schematics, at code 16 unless stated, from the clean CI run of
+the commit that added the model and the meter (`signoff run signoff/livquad.toml`). Model
+figures are marked. Rows the design does not meet stand in `signoff/pending` with their
+reasons and are marked here.
+
+| Parameter | Specification | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2695 |
+| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.004, 0.993 | 0.995, 0.994 | 1.009, 0.988 |
+| balance of VO2 against VO1 (dB) | at most 0.5 | 0.10 | 0.01 | 0.19 |
+| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.40 | 0.39 |
+| THD of VO2 (%) | at most 1 at tt, 2 | 0.38 | 0.48 | 0.58 |
+| quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
+| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 11 of 24 samples settle, at 0.12 to 1.00 | | |
+| start-up, EN to 90% of final (us) | at most 60 | 32.6 | 34.4 | 24.2 |
+| amplitude overshoot (%) | at most 10 | 0.02 | 0.09 | 0.03 |
+| supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.573 | 0.458 | 0.741 |
+| V_C, settled (V) | | 2.40 | 2.40 | 2.52 |
+| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.09 | -19.9 | +27.6 |
+| trimmed code (model's proposal) | | 16 (16) | 30 (29) | 2 (1) |
+| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.60 | 0.72 |
+| that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.23 | 2.73 | 3.08 |
+| largest trim step, model (%) | at most 2 | 1.81 | 1.81 | 1.80 |
+| trim range, model (MHz) | below and above 1.00 | 0.765 to 1.288 | 0.612 to 1.031 | 0.973 to 1.639 |
+| test-mode count against the waveform's own edges (counts) | at most 1 | 0 | 0 | 0 |
+
+The supply current at the slow and fast corners is reported only, since the specification
+sets it at typical. VO1 sits about 80 mV below VCM at tt and VO2 within 2 mV of it (means
+over the last ten periods, plot run), so FOUT's duty cycle should be near 45% rather than 50%
+(estimated from that offset, not measured on the whole circuit). The meter counts rising
+edges and does not depend on it.
+
+Start-up and overshoot at the other codes and sequences (own rows of the sign-off run):
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code 0, start-up (us) and overshoot (%) | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
+| code 31 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.85 (not met) |
+| restart after EN low for 5 us | 31.6, 0.05 | 30.7, 0.14 | 24.2, 0.03 |
+| TRIM 0 to 31 while EN is low | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.84 (not met) |
+| TRIM 31 to 0 while EN is low | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
+| EN high from power-up, from the ramp's start | 59.0, 0.12 | 66.7 (not met), 0.37 | 45.1, 0.02 |
+
+## Model
+
+`model/livquad.va` is a behavioural model in Verilog-A, compiled by OpenVAF. It holds the
+two z nodes with gm(code), each node's resistance and capacitance (C1, C2, R_S and the
+z-node parasitics), beta and the lags of the buffers and transconductors, R_M against V_C,
+the detector, the PI integrator, the EN holds and the V_C preset. The `model` bench takes
+every parameter from block benches at its corner, runs the 32-code sweep and the settling
+of the amplitude loop, and compares the frequency at code 16 with a 100 us whole-circuit
+run at the same corner. The trim bench takes its code from the model at 27 C and 3.3 V.
+
+| Parameter or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm at code 16 (uS) | 9.06 | 7.88 | 10.47 |
+| beta | 3.036 | 3.051 | 3.033 |
+| z1 and z2 parasitic capacitance (pF) | 0.205, 0.059 | 0.202, 0.060 | 0.209, 0.059 |
+| detector gain | 0.852 | 0.909 | 0.826 |
+| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9992 | 0.8024, 0.8010 | 1.2770, 1.2697 |
+| model error (%, at most 3) | 0.38 | 0.18 | 0.58 |
+| amplitude-loop settling to 2% from EN, model (us) | 56.5 | 70.3 | 42.0 |
+
+The full 32-code sweep on transistors at tt (`make records`, doc/records.md) steps by at
+most 1.77%, spans 0.764 to 1.277 MHz, and differs from the model by at most 0.85% (at
+code 31).
+
+## Plots
+
+![outputs](plot_outputs.png)
+
+![start-up](plot_startup.png)
+
+![trim](plot_trim.png)
+
+![quadrature with mismatch](plot_quad.png)
+
+The plots are drawn by `make plots` from its own runs: the osc, quad, model, start0 and
+start31 benches through `signoff sim`, on the extracted core.
+
+## Drawn core
+
+![vdiba layout](vdiba_layout.png)
+
+One VDIBA with its R_M pair is drawn from the kit's PCells with a two-dimensional
+common-centroid input pair and dummies, interdigitated mirrors and a matched rppd string.
+It measures 92.7 by 295.5 um. It passes DRC and LVS in `signoff/vdiba.toml`, and its
+buffer keeps 61.2, 60.7 and 60.9 degrees of phase margin extracted at tt, ss_cold and
+ff_hot.
+
 ## Start-up
 
 Both supplies may ramp together. An internal enable, EN combined with a power-on delay,
@@ -224,3 +317,21 @@ VDIBA1 sees no DC load from R_M. From code 24 up it adds a fifth R_M unit on z1.
 | vdd, vss, vddd, ib | supplies and bias |
 | in, vcm | VO1 and its common mode |
 | fout | VO1 sliced, 0 to VDDD |
+
+### livquad_meter
+
+The meter synchronises FIN to CLK with two flops and counts its rising edges over 8192 CLK
+periods after a START edge. DONE rises two CLK edges after the gate closes. The count then
+leaves on SDO, most significant bit first, and PASS compares it with the window loaded
+through SDI. The logic takes the kit's standard cells through the stock OpenROAD flow at
+10 MHz on VDDD.
+
+| Figure | Value |
+|---|---|
+| gate | 8192 CLK periods, 819.2 us at 10 MHz |
+| count | 16 bits, saturating |
+| window | 32 bits, low bound then high bound |
+| reads to trim, around the model (meter bench) | 5 |
+| setup and hold slack, slow Liberty (1.08 V, 125 C), 5% derate (ns) | 78.77, 0.297 |
+| setup and hold slack, fast Liberty (1.32 V, -40 C), 5% derate (ns) | 79.49, 0.124 |
+| routing and antenna violations | 0 |

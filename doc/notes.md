@@ -415,8 +415,8 @@ that extra cost is rejected steps too.
 
 ## Open failures
 
-Figures from the sign-off run of livquad.toml on the working tree of the commit that brought
-the extracted core into the whole circuit (build/signoff/livquad of that work).
+Figures from the clean CI run of the commit that added the model and the meter, unless a run
+is named.
 
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
   11 of the 24 quad samples settle (0.12 to 1.00 degrees). In samples 1, 2, 3 and 8 at every
@@ -436,4 +436,10 @@ the extracted core into the whole circuit (build/signoff/livquad of that work).
   mend it read 1.26 at ss_cold and settled in 40.57 us. An equilibrium that follows R_DEG
   with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), and one taken from two
   copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
-- The clean CI run took 3211 s and 377 CPU-minutes, against 30 minutes and 150.
+- The clean CI run of the commit that added the model and the meter took 4561 s and 481
+  CPU-minutes, against 30 minutes and 150. The model bench costs about 5.5 CPU-minutes a
+  corner, testmode about 6, and the trim-leg fault reruns the model bench at every corner.
+- VO1 sits about 79 mV below VCM at tt while VO2 is within 2 mV of it (means over the last
+  ten periods of the osc run of `make plots`). The slicer compares VO1 with VCM, so FOUT's
+  duty cycle is off 50% on the whole circuit, although the slicer's block bench reads 49.9%.
+  The meter counts edges and does not see it.
