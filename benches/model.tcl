@@ -4,12 +4,7 @@ set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts runs.tcl]
 source [file join $root scripts model.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "model.tcl: $name is not set"
-        exit 2
-    }
-}
+runs::require_environment model.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD}
 set dir $env(SIGNOFF_DIR)
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)

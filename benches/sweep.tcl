@@ -6,12 +6,7 @@ source [file join $root scripts runs.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts records.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "sweep.tcl: $name is not set"
-        exit 2
-    }
-}
+runs::require_environment sweep.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD}
 set dir $env(SIGNOFF_DIR)
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)

@@ -6,12 +6,7 @@ source [file join $root scripts trim_logic.tcl]
 source [file join $root scripts runs.tcl]
 source [file join $root scripts model.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "trim.tcl: $name is not set"
-        exit 2
-    }
-}
+runs::require_environment trim.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set dir $env(SIGNOFF_DIR)
 # The amplitude is within 0.2% of its 200 us value by 160 us at tt and ss_cold. Runs that
 # give only a frequency stop at 100 us, where it is within 0.02% of its 160 us value at the

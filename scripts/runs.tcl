@@ -2,7 +2,18 @@ namespace eval runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable finished 0
     namespace export read_file header write_spiceinit write_head write_circuit write_run \
-        start finish run batch
+        start finish run batch require_environment
+}
+
+# A command bench stops with exit code 2 when signoff has not set what it reads.
+proc runs::require_environment {script names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            puts stderr "$script: $name is not set"
+            exit 2
+        }
+    }
 }
 
 proc runs::read_file {path} {
