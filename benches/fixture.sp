@@ -10,12 +10,13 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 * CONTROL PINS
 * EN and TRIM come from 3.3 V drivers with 1 kOhm source resistance and 5 ns edges.
 * EN rises at t_on, 30 us after the supplies, and falls again at t_off and rises at
-* t_again for a restart.
-.param t_on=40u t_off=1 t_again=2
+* t_again for a restart, and a second time at t_off2 and t_again2.
+.param t_on=40u t_off=1 t_again=2 t_off2=3 t_again2=4
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 * TRIM may step from the b code to the a code at t_trim, which stays past the run by default.
 .param t_trim=1 a4={b4} a3={b3} a2={b2} a1={b1} a0={b0}
-ven en_src 0 pwl(0 0 {t_on} 0 {t_on+5n} {vdd} {t_off} {vdd} {t_off+5n} 0 {t_again} 0 {t_again+5n} {vdd})
+ven en_src 0 pwl(0 0 {t_on} 0 {t_on+5n} {vdd} {t_off} {vdd} {t_off+5n} 0 {t_again} 0 {t_again+5n} {vdd}
++ {t_off2} {vdd} {t_off2+5n} 0 {t_again2} 0 {t_again2+5n} {vdd})
 ren en_src en 1k
 cpin_en en 0 1p
 vt4 t4_src 0 pwl(0 {vdd*b4} {t_trim} {vdd*b4} {t_trim+5n} {vdd*a4})

@@ -11,14 +11,15 @@ set vdd $env(SIGNOFF_VDD)
 set osdi [file join $root build model livquad.osdi]
 
 # WHOLE CIRCUIT AT CODE 16
-# The frequency at 100 us is within 0.02% of its 160 us value at the three corners. Like the
-# model's, it is timed over ten rising crossings of VCM.
+# The frequency at 80 us is within 0.06% of its 160 us value at the three corners (the
+# osc runs of the clean sign-off run before this change, cut short). Like the model's, it
+# is timed over ten rising crossings of VCM.
 set circuit_control {.control
 save v(vo1) v(vcm)
-tran 2n 100u 0 10n
+tran 2n 80u 0 10n
 let vo1d = v(vo1) - v(vcm)
-meas tran t_first when vo1d=0 rise=1 td=84u
-meas tran t_last when vo1d=0 rise=11 td=84u
+meas tran t_first when vo1d=0 rise=1 td=64u
+meas tran t_last when vo1d=0 rise=11 td=64u
 let freq_hz = 10/(t_last - t_first)
 print freq_hz
 .endc

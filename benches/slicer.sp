@@ -32,6 +32,14 @@ meas tran iavg avg i(vdd) from=4u to=12u
 meas tran idavg avg i(vddd) from=4u to=12u
 let delay_ns = (tdr + tdf) / 2 * 1e9
 
+* EDGE TIMES, 10 TO 90%
+let ten_pct = 0.1 * v(vddd)[0]
+let ninety_pct = 0.9 * v(vddd)[0]
+meas tran trise trig v(fout) val=$&ten_pct rise=1 td=4.2u targ v(fout) val=$&ninety_pct rise=1 td=4.2u
+meas tran tfall trig v(fout) val=$&ninety_pct fall=1 td=4.2u targ v(fout) val=$&ten_pct fall=1 td=4.2u
+let rise_ns = trise * 1e9
+let fall_ns = tfall * 1e9
+
 * RISING EDGES OF FOUT
 * Eight cycles from 4 us must give exactly eight, so a chattering or missing edge shows.
 let high = fo gt 0
@@ -43,7 +51,7 @@ let edges = mean(rising) * length(rising)
 let duty_pct = (tf1 - tr1) / (tr2 - tr1) * 100
 let idd_ua = -iavg * 1e6
 let iddd_ua = -idavg * 1e6
-print delay_ns duty_pct edges idd_ua iddd_ua
+print delay_ns duty_pct edges idd_ua iddd_ua rise_ns fall_ns
 
 alterparam sa = 0
 alterparam ta = 1

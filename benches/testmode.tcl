@@ -125,10 +125,12 @@ if {[info script] eq $argv0} {
         }
     }
     set dir $env(SIGNOFF_DIR)
-    # START 60 us after EN, as the README asks of a count. 128 periods hold 10 to 16 FOUT
-    # edges over the corners, and a missed or doubled edge anywhere in them shows.
+    # START 40 us after EN, when FOUT toggles at full swing. The count is checked against
+    # the edges of the same waveform, so the frequency need not have settled as it must
+    # for a tester's count. 128 periods hold 10 to 16 FOUT edges over the corners, and a
+    # missed or doubled edge anywhere in them shows.
     set gate_cycles 128
-    set t_start 100e-6
+    set t_start 80e-6
 
     set status [catch {
         testmode::compile $dir $gate_cycles

@@ -8,11 +8,12 @@ source [file join $root scripts model.tcl]
 
 runs::require_environment trim.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set dir $env(SIGNOFF_DIR)
-# The amplitude is within 0.2% of its 200 us value by 160 us at tt and ss_cold. Runs that
-# give only a frequency stop at 100 us, where it is within 0.02% of its 160 us value at the
-# three corners.
-set stop_us 160
-set frequency_stop_us 100
+# At 140 us the amplitude is within 0.5% and THD within 0.01 points of their 160 us values
+# at the three corners. Runs that give only a frequency stop at 80 us, where it is within
+# 0.11% of its 160 us value and every code moves alike. Both from the runs of the clean
+# sign-off run before this change, cut short.
+set stop_us 140
+set frequency_stop_us 80
 set target 1.0e6
 set osdi [file join $root build model livquad.osdi]
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/measure.tcl osc|quad|restart ?table?
+# Usage: tclsh scripts/measure.tcl osc|quad ?table?
+#        tclsh scripts/measure.tcl sequence NAME...
 # Reads the oscillator benches' wrdata tables (time vo1d vo2d enh idd) and
 # prints their figures as name = value.
 
@@ -7,7 +8,7 @@ source [file join [file dirname [info script]] wave.tcl]
 
 set settled_periods 10
 
-proc figures {mode path {enable_edges 1}} {
+proc figures {mode path} {
     global settled_periods
     set table [wave::read_table $path]
     set times [wave::column $table time]
@@ -36,10 +37,10 @@ proc figures {mode path {enable_edges 1}} {
 
     # START-UP FROM EN
     set enable [wave::rising $times [wave::column $table enh]]
-    if {[llength $enable] != $enable_edges} {
-        error "EN must rise $enable_edges times, rose [llength $enable] times"
+    if {[llength $enable] != 1} {
+        error "EN must rise once, rose [llength $enable] times"
     }
-    set t_enable [lindex $enable end]
+    set t_enable [lindex $enable 0]
     # Periods that start after EN, so the hold and the power-up stay out.
     set after [wave::envelope $times $vo1 [wave::rising $times $vo1 $t_enable]]
     # A run that never settles reports its whole length, which misses the row.
@@ -59,6 +60,56 @@ proc figures {mode path {enable_edges 1}} {
     return $result
 }
 
+# SEQUENCE OF EN PULSES
+# Each EN rise starts a segment that ends where EN next falls, or at the end of the run.
+# The first segment's figures are printed bare, each later one's behind its name.
+proc sequence {path names} {
+    global settled_periods
+    set table [wave::read_table $path]
+    set times [wave::column $table time]
+    set vo1 [wave::column $table vo1d]
+    set vo2 [wave::column $table vo2d]
+    set enable [wave::column $table enh]
+    set rises [wave::rising $times $enable]
+    set falls [wave::rising $times [lmap v $enable {expr {-$v}}]]
+    if {[llength $rises] != [llength $names] + 1} {
+        error "EN must rise [expr {[llength $names] + 1}] times, rose [llength $rises] times"
+    }
+
+    set result {}
+    foreach t_enable $rises prefix [concat [list {}] [lmap name $names {string cat $name _}]] {
+        set t_end [lindex $times end]
+        foreach t $falls {
+            if {$t > $t_enable} {
+                set t_end $t
+                break
+            }
+        }
+        set edges1 [lmap t [wave::rising $times $vo1 $t_enable] {if {$t < $t_end} {set t} continue}]
+        set edges2 [lmap t [wave::rising $times $vo2 $t_enable] {if {$t < $t_end} {set t} continue}]
+        if {[llength $edges1] < $settled_periods + 1} {
+            error "only [llength $edges1] rising crossings of VO1 in the segment from\
+                [expr {$t_enable * 1e6}] us, $settled_periods periods needed"
+        }
+        set envelope1 [wave::envelope $times $vo1 $edges1]
+        set amp1 [mean_last $envelope1 $settled_periods]
+        set amp2 [mean_last [wave::envelope $times $vo2 $edges2] $settled_periods]
+        set span [expr {[lindex $edges1 end] - [lindex $edges1 end-$settled_periods]}]
+        if {[catch {wave::settled_above $envelope1 $amp1 0.9} t_settled]} {
+            puts stderr "note: VO1 stays under 90% of its last amplitude until the segment ends"
+            set t_settled $t_end
+        }
+        foreach {name value} [list \
+                freq_mhz [expr {$settled_periods / $span / 1e6}] \
+                amp_vo1_vpp $amp1 amp_vo2_vpp $amp2 \
+                startup_us [expr {($t_settled - $t_enable) * 1e6}] \
+                overshoot_pct [expr {100.0 * ([wave::largest $envelope1] / $amp1 - 1.0)}]] {
+            lappend result $prefix$name $value
+        }
+    }
+    return $result
+}
+
 proc mean_last {envelope n} {
     if {[llength $envelope] < $n} {
         error "only [llength $envelope] periods in the envelope, $n needed"
@@ -72,9 +123,14 @@ proc mean_last {envelope n} {
 
 if {[info script] eq $argv0} {
     lassign $argv mode path
-    if {$mode ni {osc quad restart}} {
-        puts stderr "usage: measure.tcl osc|quad|restart ?table?"
+    if {$mode ni {osc quad sequence}} {
+        puts stderr "usage: measure.tcl osc|quad ?table? or measure.tcl sequence NAME..."
         exit 2
+    }
+    set names {}
+    if {$mode eq "sequence"} {
+        set names [lrange $argv 1 end]
+        set path {}
     }
     if {$path eq {}} {
         if {![info exists env(SIGNOFF_DIR)]} {
@@ -83,9 +139,8 @@ if {[info script] eq $argv0} {
         }
         set path [file join $env(SIGNOFF_DIR) $mode.dat]
     }
-    # A restart table holds two EN edges and is measured from the second.
-    if {$mode eq "restart"} {
-        set status [catch {figures osc $path 2} result]
+    if {$mode eq "sequence"} {
+        set status [catch {sequence $path $names} result]
     } else {
         set status [catch {figures $mode $path} result]
     }

@@ -369,7 +369,7 @@ proc plots::trim {} {
     }
     foreach {bench code} {start0 0 start31 31} {
         set run [run_folder [simulate $bench tt] tt]
-        complete $run osc.dat
+        complete $run sequence.dat
         dict lappend points tt [list $code [figure_of [file join $run post.log] freq_mhz]]
     }
     set lines {}

@@ -93,10 +93,26 @@ check largest_either_order {wave::largest {{1 0.4} {2 1.3} {3 1.0}}} {$value == 
 check largest_other_order {wave::largest {{1 1.3} {2 0.4} {3 1.0}}} {$value == 1.3}
 check settled_dip {wave::settled_above {{1 0.95} {2 0.8} {3 0.95} {4 1.0}} 1.0 0.9} {$value == 3}
 
-# Restart: start-up counts from the second EN edge
-set restart_table [synth [file join $work restart.dat] en_edges 2 stop 100e-6]
-check restart {value [figures osc $restart_table 2] startup_us} {$value > 11.0 && $value < 12.5}
-expect_error restart_one_edge {figures osc $restart_table 1} "EN must rise 1 times, rose 2*"
+# SEQUENCE
+# Two EN pulses, with a bump of 15% (12.3% over the final amplitude) in the second segment
+# only, so a swap of the segments or a window that runs past EN falling shows. The first
+# segment still rises by 0.6% over its last ten periods.
+set sequence_table [synth [file join $work sequence.dat] en_edges 2 stop 100e-6 \
+    bump 0.15 t_bump 70e-6]
+set segments [sequence $sequence_table again]
+check sequence_first_startup {value $segments startup_us} {$value > 9.0 && $value < 12.5}
+check sequence_first_overshoot {value $segments overshoot_pct} {[near $value 0.6 0.3]}
+check sequence_first_amplitude {value $segments amp_vo1_vpp} {[near $value 0.985 0.01]}
+check sequence_first_balance {value $segments amp_vo2_vpp} {[near $value [expr {0.9 * 0.985}] 0.02]}
+check sequence_first_frequency {value $segments freq_mhz} {[near $value 1.02 0.001]}
+check sequence_second_startup {value $segments again_startup_us} {$value > 9.0 && $value < 12.5}
+check sequence_second_overshoot {value $segments again_overshoot_pct} {[near $value 12.3 1.0]}
+check sequence_second_frequency {value $segments again_freq_mhz} {[near $value 1.02 0.001]}
+expect_error sequence_one_name_short {sequence $sequence_table {}} "EN must rise 1 times, rose 2 times"
+expect_error sequence_extra_name {sequence $sequence_table {again more}} "EN must rise 3 times, rose 2 times"
+expect_error osc_two_edges {figures osc $sequence_table} "EN must rise once, rose 2 times"
+set cut_short [synth [file join $work cut_short.dat] en_edges 2 stop 50e-6]
+expect_error sequence_short_segment {sequence $cut_short again} "only * rising crossings of VO1 in the segment from 4*"
 
 # Never settled: the start-up figure is the whole run after EN
 set unsettled [figures osc [synth [file join $work unsettled.dat] bump -0.9 t_bump 80e-6 stop 80e-6]]
@@ -107,7 +123,7 @@ expect_error missing_file {figures osc [file join $work absent.dat]} "no wavefor
 expect_error garbled_line {figures osc [file join $root tests cases garbled.dat]} "*is not a number"
 expect_error short_line {figures osc [file join $root tests cases short_line.dat]} "*fields where the header has*"
 expect_error missing_vector {figures osc [file join $root tests cases no_vo2.dat]} "*has no vector*"
-expect_error no_enable {figures osc [synth [file join $work noen.dat] en_edges 0]} "EN must rise 1 times*"
+expect_error no_enable {figures osc [synth [file join $work noen.dat] en_edges 0]} "EN must rise once*"
 expect_error too_short {figures osc [synth [file join $work short.dat] stop 6e-6]} "only * rising crossings*"
 
 report measure

@@ -124,9 +124,12 @@ end's own VCM-level node, never to VSS or to the VCM pin.
   ramp ends), when the bias, the references and the V_C preset have settled. An earlier EN
   waits for the internal release. The benches ramp both supplies in 10 us and raise EN at
   40 us.
-- EN low for 5 us is enough for a restart (restart bench).
-- TRIM may change only while EN is low, and EN may rise 15 us after the change (trimup and
-  trimdown benches, whose starts match those of codes 31 and 0 from power-up).
+- EN low for 5 us is enough for a restart (the last EN pulse of the start31 bench, at code
+  0).
+- TRIM may change only while EN is low, and EN may rise 15 us after the change. The start0
+  bench starts at code 0, then lowers EN, steps TRIM to 31 and raises EN 15 us later, and
+  the start31 bench does the same from 31 to 0. Each start after a step matches the start
+  at that code from power-up within 0.01 us.
 - A frequency count (START of the meter) should come at least 60 us after EN rises.
 
 ## Tools

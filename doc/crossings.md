@@ -38,10 +38,11 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 | peakdet.pm_vset_deg | >= 60 | 74.7 | 67.4 | 71.9 | 69.8 |
 | peakdet.pm_level_deg | >= 60 | 76.4 | 71.0 | 72.1 | 74.8 |
 | agc.pm_deg | >= 60 | 100.6 | 90.7 | 94.0 | 96.1 |
-| slicer.delay_ns | <= 100 | 30.8 | 31.8 | 31.1 | 31.5 |
-| slicer.duty_pct | 45 to 55 | 49.9 | 50.0 | 49.9 | 50.0 |
+| slicer.delay_ns | <= 100 | 58.0 | 71.1 | 60.8 | 69.5 |
+| slicer.duty_pct | 45 to 55 | 50.6 | 52.1 | 50.5 | 52.3 |
 | slicer.edges | exactly 8 | 8 | 8 | 8 | 8 |
-| slicer.hyst_mv | 10 to 100 | 16.9 | 20.8 | 17.1 | 20.6 |
+| slicer.hyst_mv | 10 to 100 | 30.8 | 37.2 | 35.8 | 37.6 |
+| slicer.rise_ns, fall_ns | reported | 101, 131 | 95, 132 | 91, 107 | 105, 150 |
 | follower.pm_vcmz_deg | >= 60 | 83.6 | 76.5 | 77.6 | 81.5 |
 | follower.pm_vzpre_deg | >= 60 | 103.8 | 94.8 | 97.9 | 99.6 |
 | presetpm.pm_deg | >= 60 | 75.3 | 68.9 | 63.8 | 77.2 |
@@ -50,6 +51,10 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 | agcloop.vc_ripple_mv | <= 2 | 0.74 | 0.78 | 1.19 | **26.8** |
 | agcloop.preset_ratio | reported | 1.30 | 1.06 | 1.03 | 1.33 |
 | preset.gpre_geq_0, _16, _31 | 1.0 to 1.15 | 1.055, 1.069, 1.125 | 1.081, 1.086, 1.060 | **0.986**, 1.063, 1.045 | 1.143, 1.134, 1.126 |
+
+The slicer rows are those of the slicer without a latch, run again at the four crossings on
+its own netlist (build/slicer2/cross). The first slicer read 31 ns of delay, 50% duty and 17
+to 21 mV of hysteresis there.
 
 Every block figure with a limit is met except the agcloop rows at ss_cold_high and ff_wcs, and the preset at code 0 at ss_bcs (0.986), which is the same one-sided replica window that gives 0.924 at ss_cold (signoff/pending, preset_code0). At ss_cold_high and ff_wcs the envelope stand-in of the agcloop bench reads the preset at 1.30 and 1.33 of its equilibrium, while the whole-circuit preset bench at the same crossings reads 1.07 and 1.13 at code 16. The stand-in's equilibrium conductance follows one rppd, and at these two crossings rppd moves against the transistors, so the stand-in misjudges the preset there. A stand-in whose equilibrium follows R_DEG with its rhigh ends was tried and read 1.34 at ss_cold, worse, since beta gm is held flat over temperature by those ends and does not go as 1/R_DEG. These two cases stand in `signoff/pending` (crossing_agcloop). The agcloop figures of this table were taken while the stand-in still sensed its R_M unit at 1.0 V rather than at VCMZ (design notes, amplitude loop). With that mended the stand-in misses its rows at the sign-off corners too, and the crossings were not run again. The rm bench holds the typical V_C and VCMZ, so its HD2 at the slow crossings is not the running value, and its row stands at tt alone.
 

@@ -312,6 +312,13 @@ VDIBA1 sees no DC load from R_M. From code 24 up it adds a fifth R_M unit on z1.
 
 ### slicer
 
+A 2.5 uA pair with diode loads compares VO1 with VCM, and half copies of its two currents
+meet at FOUT on the VDDD side, so FOUT ramps at their difference into its load. There is no
+latch and no inverter. FOUT edges take about 100 ns (10 to 90%) into 0.5 pF, and FOUT must
+drive a synchroniser or a Schmitt input, as in the meter. With VO1 held at VCM, while EN is
+low, FOUT rests high at 0.81 to 0.87 of VDDD rather than at the rail (design notes,
+simulation cost).
+
 | Port | Function |
 |---|---|
 | vdd, vss, vddd, ib | supplies and bias |

@@ -277,6 +277,97 @@ With the default trtol the extracted core cost 1.5 times the schematic (see the 
 in the README). With trtol 1000 it cost 1.06 times (161 against 152 s at tt), so most of
 that extra cost is rejected steps too.
 
+### A slicer without a latch
+
+The slicer still cost more than the rest of the circuit. On its own, on a 1 MHz, 1.0 Vpp
+sine for 20 us (40 FOUT edges, 2000 points at the 10 ns ceiling), the latch, the thin-oxide
+comparison and the two inverters took 4130 accepted and 1132 rejected points at tt, about 53
+and 28 per edge. Cut apart on that bench, the comparator with its latch alone cost nothing
+(2010 and 0), the two PMOS copies of its currents into resistors cost 600 and 474, and the
+thin-oxide comparison and the inverters the rest. ngspice sizes each step from the
+truncation error of every charge, against a tolerance set by that charge and its own
+current. A node that snaps, or a diode that is let go and woken again, therefore asks for
+sub-nanosecond steps however little it carries. More capacitance on o or fb, a weaker
+driver, trap, trtol 20 or chgtol 1e-13 each moved the count by under 30%.
+
+We rebuilt the slicer without a latch. A 2.5 uA pair with diode loads sends half copies of
+its two currents to the thin-oxide diodes as before, and FOUT itself is the node where they
+are compared, so it ramps at their difference into its load. Resistors of 15 and 35 kOhm
+between the output devices and FOUT round off its arrival at each rail. The hysteresis
+comes from a 1 uA sink on the a side, switched by the pull-down's drain, which stays low
+while FOUT creeps up ahead of an edge. Standing sinks of 0.3 uA keep both diodes and their
+copies conducting. The output fingers match the diodes' width, since a 2 um device against
+a 0.5 um diode copied 45% high at ss_cold and moved the threshold by about 20 mV.
+
+| Run | Old slicer | New slicer | No slicer |
+|---|---|---|---|
+| 20 us block run, tt (accepted, rejected) | 4130, 1132 | 2127, 234 | |
+| 20 us block run, ss_cold and ff_hot | 4087, 1068 and 4127, 1124 | 2124, 172 and 2109, 185 | |
+| osc deck at tt to 80 us (CPU s; accepted, rejected; iterations) | 183; 12536, 2455; 48463 | 103; 8397, 444; 25780 | 82; 8243, 128; 22819 |
+
+The three 80 us runs ran side by side on a shared machine (build/slicer2/whole,
+whole_base and whole_noslice), so their CPU times compare only with each other. On the 140
+us osc deck at tt the new slicer moved the frequency by 0.001%, THD of VO1 and VO2 by 0.003
+and 0.001 points and the amplitudes by 0.05%, and the supply current fell by 4.5 uA
+(build/slicer2/osc_tt against the old slicer by hand in build/slicer2/osc_tt_old).
+
+The price is slower, softer edges. FOUT takes 95 to 105 ns to rise and 107 to 150 ns to
+fall (10 to 90%) at the corners and crossings, monotonic, against 0.6 ns before, and the
+delay rose from 31 ns to 59 to 71 ns. Between edges FOUT sits 43 to 51 mV above VSS and 32
+to 37 mV below VDDD. With VO1 held at VCM, as while EN is low, it rests high at 0.81 to
+0.87 of VDDD instead of at the rail, and the slicer then draws 6 to 8 uA from VDDD (step
+runs in build/slicer2, not a bench). Its VDD current fell from 9.7 to 5.1 uA. The meter
+synchronises FIN in two flops, so the slow edges reach its counter as clean single steps.
+
+### Fewer and shorter runs
+
+The clean CI run of commit 0f7924d took 481 CPU-minutes, of which about 455 went into
+whole-circuit runs (about 10400 us of simulated time over the corners). Its own osc and trim
+tables, cut short at each time and measured again by scripts/measure.tcl, show how much of
+each run the figures need:
+
+| Run | Stop (us) | Frequency (MHz) | THD VO1, VO2 (%) | VO1 (Vpp) |
+|---|---|---|---|---|
+| osc, tt | 80 | 0.99950 | 0.239, 0.272 | 0.914 |
+| osc, tt | 140 | 0.99894 | 0.322, 0.376 | 1.001 |
+| osc, tt | 160 | 0.99892 | 0.324, 0.379 | 1.004 |
+| osc, ss_cold | 80 | 0.80122 | 0.312, 0.443 | 0.892 |
+| osc, ss_cold | 140 | 0.80086 | 0.395, 0.476 | 0.990 |
+| osc, ss_cold | 160 | 0.80084 | 0.400, 0.480 | 0.995 |
+| osc, ff_hot | 80 | 1.26996 | 0.338, 0.489 | 0.964 |
+| osc, ff_hot | 140 | 1.26952 | 0.387, 0.583 | 1.009 |
+| osc, ff_hot | 160 | 1.26952 | 0.388, 0.584 | 1.009 |
+| trim chosen, ss_cold | 80 | 1.00698 | 0.414, 0.372 | 0.877 |
+| trim chosen, ss_cold | 140 | 1.00602 | 0.559, 0.544 | 0.993 |
+| trim chosen, ss_cold | 160 | 1.00598 | 0.564, 0.551 | 0.998 |
+| trim held 85 C 3.0 V, ss_cold | 140 | 0.98430 | 0.646, 0.715 | 0.993 |
+| trim held 85 C 3.0 V, ss_cold | 160 | 0.98428 | 0.652, 0.722 | 0.998 |
+
+At 140 us the osc figures stay inside our bar (THD within 0.005 points, frequency within
+0.003%, quadrature within 0.0002 degrees), the amplitudes within 0.5%, and the trim runs'
+THD within 0.008 points. At 80 us the frequency is within 0.06% at code 16 and within 0.11%
+at the trim bench's other codes and points. So:
+
+- osc, and the trim bench's chosen and held runs, stop at 140 us in place of 160.
+- The trim bench's frequency runs (code 16 and the proposal with its neighbours) and the
+  model bench's whole-circuit run stop at 80 us in place of 100. Every code moves alike, so
+  the choice between neighbours 1.8% apart does not change, and the error row reads the
+  chosen code's full run.
+- The start-up cases run as two EN sequences in place of five separate runs. start0 starts
+  at code 0 from EN at 40 us, lowers EN at 140 us, steps TRIM to 31 at 141 us and raises EN
+  at 156 us. start31 does the same from 31 to 0, then lowers EN for 5 us at 256 us for the
+  restart. That is 617 us a corner in place of 810. The starts after a TRIM step match
+  the separate starts from power-up that the sequences replace: 29.47 us and 0.05% up to
+  31 at tt, 30.81 us and 0.12% at ss_cold, 24.51 us and 12.86% at ff_hot, against 29.5,
+  30.8 and 24.5 us from power-up (signoff sim of both benches at the three corners,
+  build/seq1). The restart is now at code 0, where it reads 32.2 us and 0.12% at tt.
+- The testmode bench raises START 40 us after EN in place of 60. Its figure compares the
+  count with the edges of the same waveform, so it needs a clean FOUT, not a settled
+  frequency (count_error 0 with 13 edges in the gate at tt, build/mt1).
+- The osc point at ss_cold and 3.6 V (the own row amp_cold_high_supply) goes. The trim
+  bench's held run at -40 C and 3.6 V on the ss process covers that crossing at the trimmed
+  code, not at code 16.
+
 ## Preset and start-up
 
 - The closed-loop preset of the plan (the z1 hold stepped between two levels, the hold
