@@ -8,12 +8,14 @@ source [file join [file dirname [info script]] wave.tcl]
 
 set settled_periods 10
 
+proc columns {path} {
+    set table [wave::read_table $path]
+    lmap name {time vo1d vo2d enh idd} {wave::column $table $name}
+}
+
 proc figures {mode path} {
     global settled_periods
-    set table [wave::read_table $path]
-    set times [wave::column $table time]
-    set vo1 [wave::column $table vo1d]
-    set vo2 [wave::column $table vo2d]
+    lassign [columns $path] times vo1 vo2 enable supply
 
     # SETTLED WINDOW
     lassign [wave::last_periods $times $vo1 $settled_periods] t0 t1 frequency
@@ -36,11 +38,11 @@ proc figures {mode path} {
     set balance [expr {abs(20.0 * log10($amp2 / $amp1))}]
 
     # START-UP FROM EN
-    set enable [wave::rising $times [wave::column $table enh]]
-    if {[llength $enable] != 1} {
-        error "EN must rise once, rose [llength $enable] times"
+    set rises [wave::rising $times $enable]
+    if {[llength $rises] != 1} {
+        error "EN must rise once, rose [llength $rises] times"
     }
-    set t_enable [lindex $enable 0]
+    set t_enable [lindex $rises 0]
     # Periods that start after EN, so the hold and the power-up stay out.
     set after [wave::envelope $times $vo1 [wave::rising $times $vo1 $t_enable]]
     # A run that never settles reports its whole length, which misses the row.
@@ -51,7 +53,7 @@ proc figures {mode path} {
     set overshoot [expr {100.0 * ([wave::largest $after] / $amp1 - 1.0)}]
 
     # SUPPLY
-    set idd [wave::mean $times [wave::column $table idd] $t0 $t1]
+    set idd [wave::mean $times $supply $t0 $t1]
 
     lappend result amp_vo1_vpp $amp1 amp_vo2_vpp $amp2 balance_db $balance \
         thd_vo1_pct $thd1 thd_vo2_pct $thd2 \
@@ -65,11 +67,7 @@ proc figures {mode path} {
 # The first segment's figures are printed bare, each later one's behind its name.
 proc sequence {path names} {
     global settled_periods
-    set table [wave::read_table $path]
-    set times [wave::column $table time]
-    set vo1 [wave::column $table vo1d]
-    set vo2 [wave::column $table vo2d]
-    set enable [wave::column $table enh]
+    lassign [columns $path] times vo1 vo2 enable
     set rises [wave::rising $times $enable]
     set falls [wave::rising $times [lmap v $enable {expr {-$v}}]]
     if {[llength $rises] != [llength $names] + 1} {
