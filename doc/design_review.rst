@@ -97,8 +97,9 @@ Second reading
      - serious
      - VCMZ comes from a diode-connected hv NMOS (V_T + 0.32 V) in vcm_ref, and VZPRE sits
        0.12 V above it.
-     - vcmref bench (VCMZ 0.92 V at tt, 1.00 V at ss_cold, 0.84 V at ff_hot); own row
-       amp_cold_high_supply (ss_cold at 3.6 V)
+     - vcmref bench (VCMZ 0.92 V at tt, 1.00 V at ss_cold, 0.84 V at ff_hot); the trim
+       bench's held run at -40 C and 3.6 V on the ss process, with its own rows
+       trim_held_amp_low and trim_held_amp_high
    * - 2
      - The plan's VO2 lags VO1 by 90 degrees, so the specification's signed error is
        180 degrees, and a bench taking the magnitude of the phase difference passes.

@@ -49,7 +49,7 @@ The drawn core is one VDIBA with its R_M pair, used in both places. Its picture 
 | VSET | in | analog | amplitude setpoint, VSET - VCM = 0.50 V for 1.0 Vpp, gates only |
 | VCM | out | analog | output common mode, 0.58 VDD, gates only |
 | VO1, VO2 | out | analog | quadrature outputs, VO2 leads |
-| FOUT | out | 1.2 V CMOS | VO1 sliced and shifted to VDDD |
+| FOUT | out | 1.2 V | VO1 sliced and shifted to VDDD, edges of about 100 ns, into a synchroniser |
 
 `livquad_meter` ports (VDDD domain):
 
@@ -85,26 +85,27 @@ VDDD 1.32 V).
 
 Whole-circuit figures are on the transistors with the drawn VDIBA core extracted in both
 places and the other blocks as schematics, at code 16 unless stated, from the clean CI run of
-the commit that added the model and the meter (`signoff run signoff/livquad.toml`). Model
+the commit that brought the slicer without a latch and the start-up sequences (`signoff run
+signoff/livquad.toml`). Model
 figures are marked. Rows the design does not meet stand in `signoff/pending` with their
 reasons and are marked here.
 
 | Parameter | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2695 |
-| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.004, 0.993 | 0.995, 0.994 | 1.009, 0.988 |
+| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2697 |
+| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.990, 0.989 | 1.010, 0.988 |
 | balance of VO2 against VO1 (dB) | at most 0.5 | 0.10 | 0.01 | 0.19 |
-| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.40 | 0.39 |
-| THD of VO2 (%) | at most 1 at tt, 2 | 0.38 | 0.48 | 0.58 |
+| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.39 | 0.38 |
+| THD of VO2 (%) | at most 1 at tt, 2 | 0.38 | 0.47 | 0.58 |
 | quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
 | quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 11 of 24 samples settle, at 0.12 to 1.00 | | |
 | start-up, EN to 90% of final (us) | at most 60 | 32.6 | 34.4 | 24.2 |
-| amplitude overshoot (%) | at most 10 | 0.02 | 0.09 | 0.03 |
-| supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.573 | 0.458 | 0.741 |
+| amplitude overshoot (%) | at most 10 | 0.08 | 0.20 | 0.01 |
+| supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.568 | 0.454 | 0.735 |
 | V_C, settled (V) | | 2.40 | 2.40 | 2.52 |
-| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.09 | -19.9 | +27.6 |
+| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.05 | -19.9 | +27.7 |
 | trimmed code (model's proposal) | | 16 (16) | 30 (29) | 2 (1) |
-| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.60 | 0.72 |
+| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.60 | 0.73 |
 | that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.23 | 2.73 | 3.08 |
 | largest trim step, model (%) | at most 2 | 1.81 | 1.81 | 1.80 |
 | trim range, model (MHz) | below and above 1.00 | 0.765 to 1.288 | 0.612 to 1.031 | 0.973 to 1.639 |
@@ -112,20 +113,22 @@ reasons and are marked here.
 
 The supply current at the slow and fast corners is reported only, since the specification
 sets it at typical. VO1 sits about 80 mV below VCM at tt and VO2 within 2 mV of it (means
-over the last ten periods, plot run), so FOUT's duty cycle should be near 45% rather than 50%
-(estimated from that offset, not measured on the whole circuit). The meter counts rising
-edges and does not depend on it.
+over the last ten periods, plot run of the previous slicer), so FOUT's duty cycle on the
+whole circuit should be off 50% (estimated from that offset, not measured on the whole
+circuit). The meter counts rising edges and does not depend on it. The settling figures are
+read at the end of 140 us runs, where the amplitude is up to 0.5% under its 160 us value
+(design notes, simulation cost).
 
 Start-up and overshoot at the other codes and sequences (own rows of the sign-off run):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code 0, start-up (us) and overshoot (%) | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
-| code 31 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.85 (not met) |
-| restart after EN low for 5 us | 31.6, 0.05 | 30.7, 0.14 | 24.2, 0.03 |
-| TRIM 0 to 31 while EN is low | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.84 (not met) |
+| code 31 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.74 (not met) |
+| TRIM 0 to 31 while EN is low | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.74 (not met) |
 | TRIM 31 to 0 while EN is low | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
-| EN high from power-up, from the ramp's start | 59.0, 0.12 | 66.7 (not met), 0.37 | 45.1, 0.02 |
+| restart after EN low for 5 us, code 0 | 32.2, 0.13 | 28.7, 0.26 | 25.4, 0.02 |
+| EN high from power-up, from the ramp's start | 59.0, 0.11 | 66.7 (not met), 0.37 | 45.1, 0.01 |
 
 ## Model
 
@@ -134,7 +137,7 @@ two z nodes with gm(code), each node's resistance and capacitance (C1, C2, R_S a
 z-node parasitics), beta and the lags of the buffers and transconductors, R_M against V_C,
 the detector, the PI integrator, the EN holds and the V_C preset. The `model` bench takes
 every parameter from block benches at its corner, runs the 32-code sweep and the settling
-of the amplitude loop, and compares the frequency at code 16 with a 100 us whole-circuit
+of the amplitude loop, and compares the frequency at code 16 with an 80 us whole-circuit
 run at the same corner. The trim bench takes its code from the model at 27 C and 3.3 V.
 
 | Parameter or figure | tt | ss_cold | ff_hot |
@@ -143,8 +146,8 @@ run at the same corner. The trim bench takes its code from the model at 27 C and
 | beta | 3.036 | 3.051 | 3.033 |
 | z1 and z2 parasitic capacitance (pF) | 0.205, 0.059 | 0.202, 0.060 | 0.209, 0.059 |
 | detector gain | 0.852 | 0.909 | 0.826 |
-| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9992 | 0.8024, 0.8010 | 1.2770, 1.2697 |
-| model error (%, at most 3) | 0.38 | 0.18 | 0.58 |
+| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9997 | 0.8024, 0.8012 | 1.2770, 1.2700 |
+| model error (%, at most 3) | 0.32 | 0.15 | 0.55 |
 | amplitude-loop settling to 2% from EN, model (us) | 56.5 | 70.3 | 42.0 |
 
 The full 32-code sweep on transistors at tt (`make records`, doc/records.md) steps by at
@@ -324,6 +327,14 @@ simulation cost).
 | vdd, vss, vddd, ib | supplies and bias |
 | in, vcm | VO1 and its common mode |
 | fout | VO1 sliced, 0 to VDDD |
+
+| Figure (slicer bench of the clean CI run, 1.0 Vpp at 1 MHz, 0.5 pF) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| delay, mean of rising and falling (ns, at most 100) | 65.4 | 58.7 | 70.5 |
+| duty cycle (%, 45 to 55) | 51.4 | 50.6 | 52.1 |
+| hysteresis (mV, 10 to 100) | 38.3 | 31.3 | 37.0 |
+| rise and fall, 10 to 90% (ns) | 98, 128 | 102, 132 | 95, 131 |
+| VDD and VDDD current (uA) | 5.2, 3.3 | 5.1, 2.8 | 5.3, 3.9 |
 
 ### livquad_meter
 

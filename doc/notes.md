@@ -368,6 +368,17 @@ at the trim bench's other codes and points. So:
   bench's held run at -40 C and 3.6 V on the ss process covers that crossing at the trimmed
   code, not at code 16.
 
+With the slicer without a latch and these cuts, the clean CI run took 2424 s and 280
+CPU-minutes (README, running), against 4561 s and 481. On a quiet machine the osc run at tt
+(140 us) now takes 180 CPU-seconds, 1.3 s per simulated microsecond, and testmode at tt 186
+(its 10 MHz clock adds about 6400 time points over the gate). The whole-circuit runs hold
+about 9200 us of simulated time, and the 40 us power-up ahead of EN in each of some 90 runs
+is about 40% of it. Those microseconds run at the 10 ns ceiling like the rest. An
+operating-point start at full supply with EN low, in place of the ramp, would save most of
+them, but on the osc deck at tt the operating point failed dynamic and true gmin stepping
+(a singular matrix at xvdiba2.n1) and was stopped during source stepping, so every run
+keeps its power-up.
+
 ## Preset and start-up
 
 - The closed-loop preset of the plan (the z1 hold stepped between two levels, the hold
@@ -506,8 +517,8 @@ at the trim bench's other codes and points. So:
 
 ## Open failures
 
-Figures from the clean CI run of the commit that added the model and the meter, unless a run
-is named.
+Figures from the clean CI run of the commit that brought the slicer without a latch and the
+start-up sequences, unless a run is named.
 
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
   11 of the 24 quad samples settle (0.12 to 1.00 degrees). In samples 1, 2, 3 and 8 at every
@@ -520,17 +531,18 @@ is named.
   spread the preset by about 0.1 V of V_C. I_T at 3.3 um in place of 3.4 um left samples 1
   to 3 dead at tt as well (build/it33).
 - preset_code0 reads 0.924 at ss_cold, from the one-sided replica window.
-- Code 31 and the TRIM step up overshoot by 12.85% at ff_hot on the extracted core.
+- Code 31 and the TRIM step up overshoot by 12.74% at ff_hot on the extracted core.
 - Power-up with EN high takes 66.7 us at ss_cold from the start of the ramp.
 - The agcloop stand-in, with its R_M sense points mended, reads the preset at 1.17 to 1.40
   of its equilibrium and misses settling and overshoot (amplitude loop, above). Before the
   mend it read 1.26 at ss_cold and settled in 40.57 us. An equilibrium that follows R_DEG
   with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), and one taken from two
   copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
-- The clean CI run of the commit that added the model and the meter took 4561 s and 481
-  CPU-minutes, against 30 minutes and 150. The model bench costs about 5.5 CPU-minutes a
-  corner, testmode about 6, and the trim-leg fault reruns the model bench at every corner.
+- The clean CI run of the commit that brought the slicer without a latch took 2424 s and
+  280 CPU-minutes, against 30 minutes and 150 (481 for the commit before). The trim bench's
+  27 runs and the 24 quad samples hold more than half of the simulated time.
 - VO1 sits about 79 mV below VCM at tt while VO2 is within 2 mV of it (means over the last
-  ten periods of the osc run of `make plots`). The slicer compares VO1 with VCM, so FOUT's
-  duty cycle is off 50% on the whole circuit, although the slicer's block bench reads 49.9%.
+  ten periods of the osc run of `make plots`, with the slicer before this one). The slicer
+  compares VO1 with VCM, so FOUT's duty cycle is off 50% on the whole circuit, although the
+  slicer's block bench reads 51.4%.
   The meter counts edges and does not see it.
