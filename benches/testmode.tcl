@@ -9,13 +9,7 @@ namespace eval testmode {
     # Fewer FOUT edges in the gate than this frequency gives is no oscillator to count.
     variable lowest_hz 0.5e6
 }
-
-proc testmode::read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $testmode::root scripts runs.tcl]
 
 # COMPILE
 # The gate is a compile-time parameter, so the product's 8192 stays in the RTL.
@@ -43,7 +37,7 @@ proc testmode::compile {dir gate_cycles {source {}}} {
 # meter and its measurement from benches/testmode.sp without its title line.
 proc testmode::write_deck {path title circuit timing} {
     variable root
-    set body [split [read_file [file join $root benches testmode.sp]] "\n"]
+    set body [split [runs::read_file [file join $root benches testmode.sp]] "\n"]
     set handle [open $path w]
     puts $handle $title
     puts $handle [join $circuit "\n"]
@@ -73,7 +67,7 @@ proc testmode::run {dir deck} {
     cd $here
     set text $echo
     if {[file readable $log]} {
-        append text "\n" [read_file $log]
+        append text "\n" [runs::read_file $log]
     }
     if {[regexp -line {testmode error:.*$} $text match]} {
         error $match
@@ -118,12 +112,7 @@ proc testmode::figures {text} {
 
 # COMMAND BENCH
 if {[info script] eq $argv0} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            puts stderr "testmode.tcl: $name is not set"
-            exit 2
-        }
-    }
+    runs::require_environment testmode.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     set dir $env(SIGNOFF_DIR)
     # START 40 us after EN, when FOUT toggles at full swing. The count is checked against
     # the edges of the same waveform, so the frequency need not have settled as it must
@@ -134,14 +123,8 @@ if {[info script] eq $argv0} {
 
     set status [catch {
         testmode::compile $dir $gate_cycles
-        set handle [open [file join $dir .spiceinit] w]
-        puts $handle "set ng_nomodcheck"
-        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-            puts $handle "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-        }
-        puts $handle "setcs sourcepath = ( \$sourcepath '$testmode::root' )"
-        close $handle
-        set circuit [list [testmode::read_file $env(SIGNOFF_HEADER)] \
+        runs::write_spiceinit $dir
+        set circuit [list [runs::read_file $env(SIGNOFF_HEADER)] \
             ".include $env(SIGNOFF_NETLIST)" \
             ".include [file join $testmode::root benches fixture.sp]"]
         set deck [file join $dir testmode.sp]

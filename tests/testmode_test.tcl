@@ -62,10 +62,10 @@ expect_error dead_fout {bench dead "dc 0"} "0 FOUT edges in the gate, at least 1
 expect_error slow_fout {bench slow "pulse(0 1.2 0.3u 2n 2n 1u 2.5u)"} "10 FOUT edges in the gate*"
 expect_error long_gate {bench long "pulse(0 1.2 0.3u 2n 2n 363n 730n)" 256 512} "testmode error: DONE never rises"
 expect_error no_rtl {bench no_rtl "dc 0" 256 256 [file join $work absent.sv]} "no meter RTL at*"
-set text [testmode::read_file [file join $root tests cases testmode_good.log]]
+set text [runs::read_file [file join $root tests cases testmode_good.log]]
 check log_read {dict get [testmode::figures $text] count_error} {$value == 1}
 foreach case {garbled twice missing} {
-    set text [testmode::read_file [file join $root tests cases testmode_$case.log]]
+    set text [runs::read_file [file join $root tests cases testmode_$case.log]]
     expect_error log_$case {testmode::figures $text} "the run printed *"
 }
 
