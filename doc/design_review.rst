@@ -159,7 +159,11 @@ error of G_M from equilibrium). Start-up and overshoot hold only for a preset be
      - The replica's mismatch is about 10% one sigma (single R_M units, preset mirror, servo
        and followers), which matches the quad samples that stop or restart.
      - serious
-     - Not fixed. The closed-loop preset of finding 15 was meant to replace the replica.
+     - Partly fixed. Each replica unit's triode device is nine of the core's devices at the
+       same W/L, and the code-scaled mirror is longer and wider. The presetmc bench reads
+       seven of eight samples within 0.958 to 1.106 and one at 1.364, and 17 of 24 quad
+       samples settle (design notes, preset and start-up). A window centred on VCMZ was
+       tried and dropped.
      - row quad with mismatch (pending); own row preset_mismatch (8 samples at tt)
    * - 12
      - The slope servo of the preset has a margin near zero around 7.5 MHz, and no bench

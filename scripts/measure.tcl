@@ -7,6 +7,8 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 set settled_periods 10
+# The largest over the smallest amplitude of those periods for a quad sample to be read.
+set settled_spread 1.1
 
 proc columns {path} {
     set table [wave::read_table $path]
@@ -14,7 +16,7 @@ proc columns {path} {
 }
 
 proc figures {mode path} {
-    global settled_periods
+    global settled_periods settled_spread
     lassign [columns $path] times vo1 vo2 enable supply
 
     # SETTLED WINDOW
@@ -25,6 +27,14 @@ proc figures {mode path} {
     set error [expr {abs($lead - 90.0)}]
     set result [list freq_mhz [expr {$frequency / 1e6}] error_deg $error]
     if {$mode eq "quad"} {
+        # A sample that died after EN and is growing back has no settled phase to read.
+        set last [lrange [wave::envelope $times $vo1 [wave::rising $times $vo1]] \
+            end-[expr {$settled_periods - 1}] end]
+        set amps [lsort -real [lmap pair $last {lindex $pair 1}]]
+        if {[lindex $amps end] > $settled_spread * [lindex $amps 0]} {
+            error [format "VO1 has not settled: its last %d periods run from %.3g to %.3g Vpp" \
+                $settled_periods [lindex $amps 0] [lindex $amps end]]
+        }
         return $result
     }
 

@@ -34,12 +34,12 @@ xein enint act vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.
 * CODE-SCALED CURRENT
 * A copy of VDIBA1's output mirror with its own trim bank gives I_T in proportion to
 * B(code), as beta gm1 goes, so the preset follows the trim code.
-xbi bi nb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 1.25 uA
+xbi bi nb vss vss sg13_hv_nmos w=2.5u l=10u as=0.85p ad=0.85p ps=5.68u pd=5.68u        ; 1.25 uA, large for matching
 xbd bi bi vdd vdd sg13_hv_pmos w=27u l=1u ng=54 as=5.28p ad=5.13p ps=49.12u pd=47.52u
 xbo bo bi vdd vdd sg13_hv_pmos w=21.4u l=1u ng=43 as=4.141p ad=4.141p ps=38.54u pd=38.54u
 xbank vdd vss t4 t3 t2 t1 t0 bi vdd bi vdd bo vdd trim_bank
-xbr bo bo vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt r bo vss vss sg13_hv_nmos w=3.4u l=4u as=1.156p ad=1.156p ps=7.68u pd=7.68u      ; I_T, sets the preset near 10% above equilibrium at tt
+xbr bo bo vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; large for matching, as xmt
+xmt r bo vss vss sg13_hv_nmos w=7u l=8u as=2.38p ad=2.38p ps=14.68u pd=14.68u         ; I_T, sets the preset about 6% above equilibrium at code 16 and tt
 
 * R_M EXTENSION
 * A fifth diode leg on bo cuts I_T to 4/5 from code 24 up, where the core has a fifth R_M unit.
@@ -52,16 +52,34 @@ xexn ext he vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbn gbo ext bo vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbp gbo he bo vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsbo gbo he vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbe bo gbo vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; a quarter of xbr
+xbe bo gbo vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; a quarter of xbr
 
 * REPLICA
 * Two R_M units at VCMZ and VZPRE see the same mirrored current, less I_T for the unit at
 * VCMZ. The integrator's amplifier sets V_C for VCMZ on that unit and the slope servo holds
-* the other at VZPRE, so G_M (VZPRE - VCMZ) = 4 I_T.
-xmr1 r vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the other at VZPRE, so G_M (VZPRE - VCMZ) = 4 I_T. Each unit's triode device is three
+* strings of three of the core's own device, the same W/L at nine times the area, since its
+* threshold mismatch moves V_C by about V_ds / window times itself.
+xmr1a1 r vc ua1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1a2 ua1 vc ua2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1a3 ua2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1b1 r vc ub1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1b2 ub1 vc ub2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1b3 ub2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1c1 r vc uc1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1c2 uc1 vc uc2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1c3 uc2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 r r vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr1b rb vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr2b rb rb vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb1a1 rb vc wa1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1a2 wa1 vc wa2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1a3 wa2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1b1 rb vc wb1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1b2 wb1 vc wb2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1b3 wb2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1c1 rb vc wc1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1c2 wc1 vc wc2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1c3 wc2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb2 rb rb vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmma r pm vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=85.4u pd=45.52u       ; matched pair, their mismatch is a share of I_T
 xmmb rb pm vdd vdd sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=85.4u pd=45.52u
 xmmd pm pm vdd vdd sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

@@ -81,6 +81,12 @@ set fast [figures osc [synth [file join $work fast.dat] f 2.04e6]]
 check frequency_doubled {value $fast freq_mhz} {[near $value 2.04 0.002]}
 set lag [figures quad [synth [file join $work lag.dat] lead -88.0]]
 check lag_is_not_lead {value $lag error_deg} {[near $value 178.0 0.1]}
+# A quad sample still growing back over its last ten periods is not read; one a few
+# percent short of its final amplitude is.
+expect_error quad_regrowing {figures quad [synth [file join $work regrow.dat] tau 30e-6 \
+    bump -0.9 t_bump 72e-6]} "VO1 has not settled: its last 10 periods run from *"
+set creeping [figures quad [synth [file join $work creep.dat] tau 30e-6]]
+check quad_creeping {value $creeping error_deg} {[near $value 2.0 0.05]}
 set bump [figures osc [synth [file join $work bump.dat] bump 0.15 t_bump 60e-6 stop 100e-6]]
 check overshoot {value $bump overshoot_pct} {[near $value 15.0 1.0]}
 

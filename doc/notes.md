@@ -454,6 +454,34 @@ keeps its power-up.
   2 us, so it is not cut further. poweren then reads 59.9 us at tt and 67.9 us at ss_cold
   (build/preset/pe_tt_c, pe_ss_c), since the start-up after release takes 35 to 38 us.
 
+- The quad samples that died had V_C presets far above equilibrium. Over the replica's own
+  devices the V_C spread came from many terms of 20 to 50 mV each at tt: the replica's
+  triode devices about 48 mV, the I_T chain 43, the references 39, the servo's mirror 34, the
+  integrator's amplifier 30, the servo 23, the diodes 12 and the bias 8 (estimated per
+  group of devices). Each triode device of the replica units is now
+  three strings of three of the core's own device (the same W/L at nine times the area),
+  and xbi, xbr, xbe and xmt are longer and wider at the same ratios.
+- Fourth attempt, a window centred on VCMZ: a third level VZNEG 0.12 V below VCMZ (a copy
+  of ib through an equal R_Z), the lower unit held there while EN is low, and I_T doubled.
+  In its `make test` run (run centred) 16 of 24 quad samples settled, against 11 before,
+  and the presetmc bench read all eight samples at tt, 0.956 to 1.118. But the preset at
+  ss_cold fell to 0.906, 0.952 and 0.988 at codes 0, 16 and 31 (1.050 at code 16 at tt,
+  1.093 at ff_hot), code 31 at ss_cold overshot by 12.9% after a TRIM step, the trim bench's
+  held point at -40 C and 3.6 V at ss_cold overshot to 1.72 Vpp, wound V_C up to the rail and
+  stopped oscillating, and the agcloop deck at tt no longer found its operating point. The
+  centred window was dropped.
+- Fifth attempt, the larger devices on the one-sided window from VCMZ to VZPRE: with xmt at
+  6.6 um the preset bench read 0.971, 1.004 and 1.005 at tt, 0.913, 0.944 and 0.970 at
+  ss_cold and 1.025, 1.035 and 1.012 at ff_hot (run bd6), the smallest spread over codes
+  and corners of all versions, but low. xmt at 7 um reads 1.007, 1.066 and 1.073 at tt,
+  0.905, 0.962 and 1.006 at ss_cold and 1.085, 1.106 and 1.084 at ff_hot (`make test` run
+  bd7). 17 of 24 quad samples settle there (0.08 to 1.22 degrees), the code 31 start and the
+  TRIM step up overshoot by 2.5% at most, and power-up with EN high starts within 58.0 us.
+  The presetmc bench reads 0.958 to 1.106 in seven samples and 1.364 in sample 3, whose
+  quad run at tt dies. The corner spread at code 16 (0.962 to 1.106) nearly fills the 0.15
+  window, so I_T was not raised further for ss_cold: the quad samples that die are those
+  with the highest presets.
+
 ## R_M over the trim range
 
 - The held point of the slow corner's trimmed code (code 29, 85 C, 3.0 V) needed
