@@ -479,8 +479,19 @@ keeps its power-up.
   TRIM step up overshoot by 2.5% at most, and power-up with EN high starts within 58.0 us.
   The presetmc bench reads 0.958 to 1.106 in seven samples and 1.364 in sample 3, whose
   quad run at tt dies. The corner spread at code 16 (0.962 to 1.106) nearly fills the 0.15
-  window, so I_T was not raised further for ss_cold: the quad samples that die are those
-  with the highest presets.
+  window, so I_T was not raised further for ss_cold. Sample 3, with the highest preset,
+  dies within 10 us of release at every corner. Samples 2, 5 and 8 at ff_hot and sample 1
+  at ss_cold fail otherwise: VO1 reaches 0.95 to 1.92 Vpp within 10 us of release, falls
+  to 0.05 to 0.67 Vpp and is growing back when the run ends 35 us after release, so the
+  amplitude loop rings in large signal, as the agcloop stand-in's overshoot shows.
+- Sixth attempt, on top of the fifth: input pairs and loads at four times the area in the
+  slope servo, the integrator's amplifier and the two followers, whose offsets move the
+  window. The presetmc bench's spread over its eight samples fell from 0.133 to 0.097 (one
+  sigma), and sample 3 from 1.364 to 1.264, but 16 of 24 quad samples settled against 17:
+  sample 8 at tt and at ss_cold and sample 6 at ff_hot newly failed, and samples 2 and 5 at
+  ff_hot newly settled. The servo's margin fell to 61.3 degrees
+  at ff_hot (runs a6_mc, a6_pre and a `make test` stopped once the quad rows were in). It
+  was dropped.
 
 ## R_M over the trim range
 
