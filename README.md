@@ -39,62 +39,64 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 ## Results
 
 Every whole-circuit figure below is on the extracted core (the drawn VDIBA in both places,
-the other blocks as schematics), from the clean CI run of the commit that brought the slicer
-without a latch and the start-up sequences (`signoff run signoff/livquad.toml` in a fresh
-clone), whose time is given under Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
+the other blocks as schematics), from the clean CI run after the larger replica devices of
+the V_C preset (`signoff run signoff/livquad.toml` in a fresh clone), whose time is given
+under Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
 reasons. The datasheet, `doc/datasheet.md`, gives the same figures for a designer who
 integrates the IP.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 0.9989 | 0.8008 | 1.2697 |
-| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.32 | 0.39 | 0.38 |
-| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.38 | 0.47 | 0.58 |
-| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.990, 0.989 | 1.010, 0.988 |
+| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 0.9989 | 0.8008 | 1.2695 |
+| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.32 | 0.40 | 0.38 |
+| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
+| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.993 | 1.010, 0.988 |
 | balance | VO2 against VO1 (dB) | 0.5 | 0.10 | 0.01 | 0.19 |
-| startup | EN to 90% of final (us) | 60 | 32.6 | 34.4 | 24.2 |
-| overshoot | envelope overshoot (%) | 10 | 0.08 | 0.20 | 0.01 |
+| startup | EN to 90% of final (us) | 60 | 30.6 | 15.7 | 26.5 |
+| overshoot | envelope overshoot (%) | 10 | 0.07 | 0.10 | 1.61 |
 | idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.569 | | |
 | quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
-| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.60 (code 30) | 0.73 (code 2) |
-| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.23 | 2.73 | 3.08 |
-| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.05 | -19.9 | 27.7 |
+| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.59 (code 30) | 0.73 (code 2) |
+| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.24 | 2.72 | 3.08 |
+| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.06 | -19.9 | 27.7 |
 | trim_step, model | largest step of the 32-code sweep (%) | 2 | 1.81 | 1.81 | 1.80 |
 | trim_reach_low, _high, model | lowest and highest frequency (MHz) | below and above 1.0 | 0.765, 1.288 | 0.612, 1.031 | 0.973, 1.639 |
-| model_freq | model against transistors at code 16 (%) | 3 | 0.32 | 0.15 | 0.55 |
-| model_settle, model | amplitude-loop settling to 2% (us) | reported | 56.5 | 70.3 | 42.0 |
+| model_freq | model against transistors at code 16 (%) | 3 | 0.34 | 0.18 | 0.49 |
+| model_settle, model | amplitude-loop settling to 2% (us) | reported | 54.5 | 57.9 | 28.7 |
 | testmode | meter count against FOUT's edges in its gate (counts) | 1 | 0 | 0 | 0 |
 | meter_failures, meter_reset, meter_reads | meter bench around the model (tt only) | 0, 0, 6 | 0, 0, 5 | | |
 | flow_violations, setup and hold slack | meter through the stock flow, 5% derate (ns) | 0, positive | 0 violations; slow 78.77 and 0.297, fast 79.49 and 0.124 | | |
-| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.994, 0.969 | 1.008, 1.004 |
-| balance_trimmed | (dB) | 0.5 | 0.10 | 0.22 | 0.04 |
+| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.970 | 1.008, 1.004 |
+| balance_trimmed | (dB) | 0.5 | 0.10 | 0.22 | 0.03 |
 | buffer_pm | buffer phase margin (deg) | 60 | 61.2 | 60.7 | 60.9 |
 | agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.9 |
 | bias_start | bias at 90% after a 10 us ramp (us) | 20 | 6.09 | 6.99 | 5.53 |
-| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.983 to 1.006, 0.58, 0.16 | 0.960 to 0.997, 0.72, 0.29 | 0.997 to 1.012, 0.82, 0.09 |
-| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.48, 0.75 | 0.40, 0.48 | 0.80, 0.90 |
-| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 33.5, 29.5 | 32.0, 30.8 | 24.4, 24.5 |
-| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.14, 0.05 | 0.30, 0.13 | 0.02, 12.74 |
-| restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 32.2, 0.13 | 28.7, 0.26 | 25.4, 0.02 |
-| trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.74 |
-| trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
-| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 59.0, 0.11 | 66.7, 0.37 | 45.1, 0.01 |
-| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.027, 1.085, 1.082 | 0.924, 1.018, 1.069 | 1.087, 1.084, 1.053 |
-| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | 0.988 to 1.250, two over-damped | | |
-| preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 71.9 | 75.3 | 68.9 |
+| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.984 to 1.007, 0.58, 0.16 | 0.960 to 0.998, 0.71, 0.30 | 0.997 to 1.012, 0.82, 0.09 |
+| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.48, 0.76 | 0.40, 0.52 | 0.80, 0.85 |
+| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 30.9, 27.9 | 20.5, 19.1 | 24.4, 22.6 |
+| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.12, 0.05 | 0.19, 0.07 | 0.03, 2.52 |
+| restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
+| trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
+| trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
+| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
+| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.007, 1.066, 1.073 | 0.905, 0.962, 1.006 (codes 0 and 16 not met) | 1.085, 1.106, 1.084 |
+| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | not met: 0.958 to 1.106 in seven, 1.364 in sample 3 | | |
+| preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 70.7 | 74.3 | 67.9 |
 | rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
-| trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.702, 1.84 | 1.701, 1.84 | 1.702, 1.83 |
+| trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.702, 1.83 | 1.701, 1.84 | 1.702, 1.83 |
 | detector_error (own) | detector and replica error (mV) | 10 | 0.12 | 1.44 | -0.43 |
-| agc_loop_settle, agc_loop_overshoot (own) | envelope stand-in (us, %) | 40, 10 | 58.3, 73.5 | 89.5, 74.5 | 37.4, 54.5 |
-| agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.72 | 1.86 | 0.78 |
+| agc_loop_settle, agc_loop_overshoot (own) | envelope stand-in (us, %) | 40, 10 | not met: 51.0, 55.3 | 51.1, 19.5 | 41.1, 70.2 |
+| agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.74 | 0.78 | 0.81 |
 | vcmz_follower_pm, vzpre_follower_pm (own) | (deg) | 60 | 80.0, 98.8 | 83.4, 103.7 | 76.6, 94.9 |
 
 The slicer rows (8 edges, 59 to 70 ns, 50.6 to 52.1% duty, 31 to 38 mV of hysteresis), the
 detector margins (67 to 76 degrees), bias_slow_start and the R_M return's error rows are met
 at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
-degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 11 of 24
-samples settle, at 0.12 to 1.00 degrees. In the other 13 the V_C preset lies so far above
-equilibrium that the oscillation dies out after release and does not return within the run.
+degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 17 of 24
+samples settle, at 0.08 to 1.22 degrees. Sample 3, whose V_C preset lies far above
+equilibrium, dies after release at every corner. In samples 2, 5 and 8 at ff_hot and sample 1
+at ss_cold the envelope overshoots or reaches its final value, falls to 0.05 to 0.67 Vpp and
+is still growing back when the run ends 35 us after release.
 
 ## Ports
 
@@ -218,17 +220,17 @@ sign-off run of the Results.
 | `make records` | the records too long for CI, written to `doc/records.md` |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The clean `.ci/run` of the commit that brought the slicer without a latch and the
-start-up sequences (a fresh clone, empty HOME) exited 0 after 2424 s (40 minutes) of wall
-time on this 8-core machine, with 280 minutes of CPU time (277 user, 2.6 system). One
-single-thread trial run shared the machine for about four minutes of it. The commit before
-took 4561 s and 481 CPU-minutes. That is still over the 30 minutes and about 150
-CPU-minutes that CI is meant to take; on 2 cores expect about two and a half hours. Its
-verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (71 of 79 rows, every miss on the
-pending list, the three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
+CPU time. The clean `.ci/run` after the larger replica devices of the V_C preset (a fresh
+clone, empty HOME) exited 0 after 1791 s (30 minutes) of wall time on this 8-core machine,
+with 205 minutes of CPU time (202 user, 2.8 system). The run of the slicer commit before it
+took 2424 s and 280 CPU-minutes. The CPU time is still over the about 150 CPU-minutes that
+CI is meant to take; on 2 cores that is about 103 minutes, an estimate that was not run. Its verdicts were
+SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows, every miss on the pending list, the
+three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
 
 `make plots` took 53 minutes and 88 CPU-minutes, and `make records` at tt 64 minutes and 159
-CPU-minutes, each once on the working tree of that commit with other runs sharing the machine.
+CPU-minutes, each once on the working tree of the slicer commit with other runs sharing the
+machine.
 
 ## Layout of the repository
 

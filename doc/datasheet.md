@@ -84,29 +84,28 @@ VDDD 1.32 V).
 ## Electrical characteristics
 
 Whole-circuit figures are on the transistors with the drawn VDIBA core extracted in both
-places and the other blocks as schematics, at code 16 unless stated, from the clean CI run of
-the commit that brought the slicer without a latch and the start-up sequences (`signoff run
-signoff/livquad.toml`). Model
+places and the other blocks as schematics, at code 16 unless stated, from the clean CI run
+after the larger replica devices of the V_C preset (`signoff run signoff/livquad.toml`). Model
 figures are marked. Rows the design does not meet stand in `signoff/pending` with their
 reasons and are marked here.
 
 | Parameter | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2697 |
-| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.990, 0.989 | 1.010, 0.988 |
+| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2695 |
+| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.993 | 1.010, 0.988 |
 | balance of VO2 against VO1 (dB) | at most 0.5 | 0.10 | 0.01 | 0.19 |
-| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.39 | 0.38 |
-| THD of VO2 (%) | at most 1 at tt, 2 | 0.38 | 0.47 | 0.58 |
+| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.40 | 0.38 |
+| THD of VO2 (%) | at most 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
 | quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
-| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 11 of 24 samples settle, at 0.12 to 1.00 | | |
-| start-up, EN to 90% of final (us) | at most 60 | 32.6 | 34.4 | 24.2 |
-| amplitude overshoot (%) | at most 10 | 0.08 | 0.20 | 0.01 |
-| supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.568 | 0.454 | 0.735 |
+| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 17 of 24 samples settle, at 0.08 to 1.22 | | |
+| start-up, EN to 90% of final (us) | at most 60 | 30.6 | 15.7 | 26.5 |
+| amplitude overshoot (%) | at most 10 | 0.07 | 0.10 | 1.61 |
+| supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.569 | 0.455 | 0.735 |
 | V_C, settled (V) | | 2.40 | 2.40 | 2.52 |
-| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.05 | -19.9 | +27.7 |
+| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.06 | -19.9 | +27.7 |
 | trimmed code (model's proposal) | | 16 (16) | 30 (29) | 2 (1) |
-| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.60 | 0.73 |
-| that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.23 | 2.73 | 3.08 |
+| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.59 | 0.73 |
+| that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.24 | 2.72 | 3.08 |
 | largest trim step, model (%) | at most 2 | 1.81 | 1.81 | 1.80 |
 | trim range, model (MHz) | below and above 1.00 | 0.765 to 1.288 | 0.612 to 1.031 | 0.973 to 1.639 |
 | test-mode count against the waveform's own edges (counts) | at most 1 | 0 | 0 | 0 |
@@ -123,12 +122,12 @@ Start-up and overshoot at the other codes and sequences (own rows of the sign-of
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code 0, start-up (us) and overshoot (%) | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
-| code 31 | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.74 (not met) |
-| TRIM 0 to 31 while EN is low | 29.5, 0.05 | 30.8, 0.13 | 24.5, 12.74 (not met) |
-| TRIM 31 to 0 while EN is low | 33.5, 0.14 | 32.0, 0.30 | 24.4, 0.02 |
-| restart after EN low for 5 us, code 0 | 32.2, 0.13 | 28.7, 0.26 | 25.4, 0.02 |
-| EN high from power-up, from the ramp's start | 59.0, 0.11 | 66.7 (not met), 0.37 | 45.1, 0.01 |
+| code 0, start-up (us) and overshoot (%) | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
+| code 31 | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.52 |
+| TRIM 0 to 31 while EN is low | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
+| TRIM 31 to 0 while EN is low | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
+| restart after EN low for 5 us, code 0 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
+| EN high from power-up, from the ramp's start | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
 
 ## Model
 
@@ -146,9 +145,9 @@ run at the same corner. The trim bench takes its code from the model at 27 C and
 | beta | 3.036 | 3.051 | 3.033 |
 | z1 and z2 parasitic capacitance (pF) | 0.205, 0.059 | 0.202, 0.060 | 0.209, 0.059 |
 | detector gain | 0.852 | 0.909 | 0.826 |
-| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9997 | 0.8024, 0.8012 | 1.2770, 1.2700 |
-| model error (%, at most 3) | 0.32 | 0.15 | 0.55 |
-| amplitude-loop settling to 2% from EN, model (us) | 56.5 | 70.3 | 42.0 |
+| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9996 | 0.8025, 0.8010 | 1.2770, 1.2707 |
+| model error (%, at most 3) | 0.34 | 0.18 | 0.49 |
+| amplitude-loop settling to 2% from EN, model (us) | 54.5 | 57.9 | 28.7 |
 
 The full 32-code sweep on transistors at tt (`make records`, doc/records.md) steps by at
 most 1.77%, spans 0.764 to 1.277 MHz, and differs from the model by at most 0.85% (at

@@ -556,30 +556,30 @@ keeps its power-up.
 
 ## Open failures
 
-Figures from the clean CI run of the commit that brought the slicer without a latch and the
-start-up sequences, unless a run is named.
+Figures from the clean CI run after the larger replica devices of the V_C preset, unless a
+run is named.
 
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
-  11 of the 24 quad samples settle (0.12 to 1.00 degrees). In samples 1, 2, 3 and 8 at every
-  corner and sample 4 at ss_cold the V_C preset lies far above equilibrium (2.74 V against
-  about 2.40 V in tt sample 1, build/diag/q), the oscillation dies to about 1 mV within 6 us
-  of release, and the integrator has not brought it back by the end of the run. The presetmc
-  bench reads 0.988 to 1.250 over six samples at tt, and two are too damped to read. With
-  the servo in its limit cycle, 21 of 24 had settled, since the cycle pulled V_C low. The
-  replica sees neither VDIBA1's own gm mismatch nor the core, and its own small devices
-  spread the preset by about 0.1 V of V_C. I_T at 3.3 um in place of 3.4 um left samples 1
-  to 3 dead at tt as well (build/it33).
-- preset_code0 reads 0.924 at ss_cold, from the one-sided replica window.
-- Code 31 and the TRIM step up overshoot by 12.74% at ff_hot on the extracted core.
-- Power-up with EN high takes 66.7 us at ss_cold from the start of the ramp.
-- The agcloop stand-in, with its R_M sense points mended, reads the preset at 1.17 to 1.40
+  17 of the 24 quad samples settle (0.08 to 1.22 degrees). Sample 3 dies within 10 us of
+  release at every corner; its preset reads 1.364 of equilibrium in the presetmc bench at tt,
+  whose other seven samples read 0.958 to 1.106. Samples 2, 5 and 8 at ff_hot and sample 1
+  at ss_cold reach 0.95 to 1.92 Vpp, fall to 0.05 to 0.67 Vpp and are growing back when the
+  run ends 35 us after release. Before the larger devices, 11 settled, and samples 1, 2, 3 and
+  8 at every corner and sample 4 at ss_cold died with presets far above equilibrium (2.74 V
+  against about 2.40 V in tt sample 1, build/diag/q). With the servo in its limit cycle, 21 of
+  24 had settled, since the cycle pulled V_C low. The replica sees neither VDIBA1's own gm
+  mismatch nor the core.
+- preset_code0 and preset_code16 read 0.905 and 0.962 at ss_cold, where the preset lies 0.07
+  to 0.10 under tt at every code.
+- The agcloop stand-in, with its R_M sense points mended, reads the preset at 1.19 to 1.32
   of its equilibrium and misses settling and overshoot (amplitude loop, above). Before the
   mend it read 1.26 at ss_cold and settled in 40.57 us. An equilibrium that follows R_DEG
   with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), and one taken from two
   copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
-- The clean CI run of the commit that brought the slicer without a latch took 2424 s and
-  280 CPU-minutes, against 30 minutes and 150 (481 for the commit before). The trim bench's
-  27 runs and the 24 quad samples hold more than half of the simulated time.
+- The clean CI run after the larger replica devices took 1791 s and 205 CPU-minutes, against
+  30 minutes and 150 (2424 s and 280 CPU-minutes for the slicer commit's run, 481 for the
+  one before). The trim bench's 27 runs and the 24 quad samples hold more than half of the
+  simulated time (counted on the slicer commit's run).
 - VO1 sits about 79 mV below VCM at tt while VO2 is within 2 mV of it (means over the last
   ten periods of the osc run of `make plots`, with the slicer before this one). The slicer
   compares VO1 with VCM, so FOUT's duty cycle is off 50% on the whole circuit, although the
