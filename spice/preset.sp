@@ -39,7 +39,7 @@ xbd bi bi vdd vdd sg13_hv_pmos w=27u l=1u ng=54 as=5.28p ad=5.13p ps=49.12u pd=4
 xbo bo bi vdd vdd sg13_hv_pmos w=21.4u l=1u ng=43 as=4.141p ad=4.141p ps=38.54u pd=38.54u
 xbank vdd vss t4 t3 t2 t1 t0 bi vdd bi vdd bo vdd trim_bank
 xbr bo bo vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; large for matching, as xmt
-xmt r bo vss vss sg13_hv_nmos w=7u l=8u as=2.38p ad=2.38p ps=14.68u pd=14.68u         ; I_T, sets the preset about 6% above equilibrium at code 16 and tt
+xmt r bo vss vss sg13_hv_nmos w=7u l=8u as=2.38p ad=2.38p ps=14.68u pd=14.68u         ; I_T, sets the preset about 7% above equilibrium at code 16 and tt
 
 * R_M EXTENSION
 * A fifth diode leg on bo cuts I_T to 4/5 from code 24 up, where the core has a fifth R_M unit.
@@ -58,8 +58,9 @@ xbe bo gbo vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   
 * Two R_M units at VCMZ and VZPRE see the same mirrored current, less I_T for the unit at
 * VCMZ. The integrator's amplifier sets V_C for VCMZ on that unit and the slope servo holds
 * the other at VZPRE, so G_M (VZPRE - VCMZ) = 4 I_T. Each unit's triode device is three
-* strings of three of the core's own device, the same W/L at nine times the area, since its
-* threshold mismatch moves V_C by about V_ds / window times itself.
+* strings of three of the core's own device, the same W/L at nine times the area, since a
+* threshold offset between the two units moves V_C by about V_ds / window (near 8) times the
+* offset.
 xmr1a1 r vc ua1 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr1a2 ua1 vc ua2 vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr1a3 ua2 vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
