@@ -15,7 +15,7 @@ Each run was made as
 signoff sim benches/crossings.toml BENCH ... --corner CROSSING --samples 0 --out build/cross/CROSSING
 ```
 
-on the schematics, one sample, without mismatch, on the netlists of the commit that brought the slicer's thin-oxide level shift and the fifth R_M unit (runs build/cross, build/cross2 and build/cross3 of that work).
+on the schematics, one sample, without mismatch, on the netlists of the commit that brought the slicer's thin-oxide level shift and the fifth R_M unit (runs build/cross, build/cross2 and build/cross3 of that work). The presetpm, agcloop and preset rows were run again on the netlists with the larger replica devices of the V_C preset and its mended agcloop stand-in (run build/cross4), and the vc_headroom_31_v row is new there.
 
 ## Results
 
@@ -45,27 +45,28 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 | slicer.rise_ns, fall_ns | reported | 101, 131 | 95, 132 | 91, 107 | 105, 150 |
 | follower.pm_vcmz_deg | >= 60 | 83.6 | 76.5 | 77.6 | 81.5 |
 | follower.pm_vzpre_deg | >= 60 | 103.8 | 94.8 | 97.9 | 99.6 |
-| presetpm.pm_deg | >= 60 | 75.3 | 68.9 | 63.8 | 77.2 |
-| agcloop.settle_us | <= 40 | **46.1** | 19.9 | 9.8 | **94.3** |
-| agcloop.overshoot_pct | <= 10 | **21.0** | 0.01 | 3.8 | **549** |
-| agcloop.vc_ripple_mv | <= 2 | 0.74 | 0.78 | 1.19 | **26.8** |
-| agcloop.preset_ratio | reported | 1.30 | 1.06 | 1.03 | 1.33 |
-| preset.gpre_geq_0, _16, _31 | 1.0 to 1.15 | 1.055, 1.069, 1.125 | 1.081, 1.086, 1.060 | **0.986**, 1.063, 1.045 | 1.143, 1.134, 1.126 |
+| presetpm.pm_deg | >= 60 | 74.3 | 67.9 | 62.7 | 76.1 |
+| agcloop.settle_us | <= 40 | **59.5** | 34.7 | 13.5 | **124.7** |
+| agcloop.overshoot_pct | <= 10 | **38.0** | **42.7** | 0.04 | **418** |
+| agcloop.vc_ripple_mv | <= 2 | 1.14 | 0.80 | 1.23 | **31.2** |
+| agcloop.preset_ratio | reported | 1.35 | 1.16 | 1.08 | 1.45 |
+| preset.gpre_geq_0, _16, _31 | 1.0 to 1.15 | **0.999**, **0.996**, 1.046 | 1.083, 1.112, 1.096 | **0.948**, 1.006, 1.005 | 1.137, 1.150, **1.152** |
+| preset.vc_headroom_31_v | >= 0.3 | 1.11 | **0.28** | 0.32 | 1.18 |
 
 The slicer rows are those of the slicer without a latch, run again at the four crossings on
 its own netlist (build/slicer2/cross). The first slicer read 31 ns of delay, 50% duty and 17
 to 21 mV of hysteresis there.
 
-Every block figure with a limit is met except the agcloop rows at ss_cold_high and ff_wcs, and the preset at code 0 at ss_bcs (0.986), which is the same one-sided replica window that gives 0.924 at ss_cold (signoff/pending, preset_code0). At ss_cold_high and ff_wcs the envelope stand-in of the agcloop bench reads the preset at 1.30 and 1.33 of its equilibrium, while the whole-circuit preset bench at the same crossings reads 1.07 and 1.13 at code 16. The stand-in's equilibrium conductance follows one rppd, and at these two crossings rppd moves against the transistors, so the stand-in misjudges the preset there. A stand-in whose equilibrium follows R_DEG with its rhigh ends was tried and read 1.34 at ss_cold, worse, since beta gm is held flat over temperature by those ends and does not go as 1/R_DEG. These two cases stand in `signoff/pending` (crossing_agcloop). The agcloop figures of this table were taken while the stand-in still sensed its R_M unit at 1.0 V rather than at VCMZ (design notes, amplitude loop). With that mended the stand-in misses its rows at the sign-off corners too, and the crossings were not run again. The rm bench holds the typical V_C and VCMZ, so its HD2 at the slow crossings is not the running value, and its row stands at tt alone.
+Every block figure with a limit is met except the agcloop rows, the preset at the edges of its window, and the V_C headroom at code 31 at ff_hot_low. The agcloop stand-in misses settling and overshoot at ss_cold_high, ff_hot_low and ff_wcs, where it reads the preset at 1.35, 1.16 and 1.45 of its equilibrium while the whole-circuit preset bench reads 0.996, 1.112 and 1.150 at code 16; at ff_wcs its envelope runs away and V_C ripples by 31.2 mV. Its equilibrium conductance follows one rppd, and at the crossings rppd moves against the transistors, so the stand-in misjudges the preset there, as it does at the sign-off corners (signoff/pending, agc_loop_settle and crossing_agcloop). A stand-in whose equilibrium follows R_DEG with its rhigh ends was tried and read 1.34 at ss_cold, worse, since beta gm is held flat over temperature by those ends and does not go as 1/R_DEG. The preset bench reads 0.999 and 0.996 at codes 0 and 16 at ss_cold_high, 0.948 at code 0 at ss_bcs and 1.152 at code 31 at ff_wcs, from the same corner spread as preset_code0 and preset_code16 at ss_cold, and at ff_hot_low the V_C preset at code 31 leaves 0.28 V under VDD (3.0 V there). These stand in `signoff/pending` (crossing_agcloop, crossing_preset). The rm bench holds the typical V_C and VCMZ, so its HD2 at the slow crossings is not the running value, and its row stands at tt alone.
 
 The tightest margins are at ss_bcs, where slow transistors meet small cmim capacitors:
 
 - The w- buffer has 60.1 degrees (64.1 at ss_cold_high).
 - The R_M return servo has 62.0 degrees, since its 4 pF dominant pole shrinks with the cmim.
-- The slope servo of the preset has 63.8 degrees for the same reason.
+- The slope servo of the preset has 62.7 degrees for the same reason.
 - The trim span is 1.703 against 1.70. The span is a ratio of mirror legs and hardly moves with the corner.
 
-The preset at ff_wcs sits at 1.13 to 1.14 of equilibrium, near the top of its window.
+The preset at ff_wcs sits at 1.14 to 1.15 of equilibrium, at the top of its window.
 
 ## Failures and fixes
 
