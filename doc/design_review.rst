@@ -161,9 +161,9 @@ error of G_M from equilibrium). Start-up and overshoot hold only for a preset be
      - serious
      - Partly fixed. Each replica unit's triode device is nine of the core's devices at the
        same W/L, and the code-scaled mirror is longer and wider. The presetmc bench reads
-       seven of eight samples within 0.958 to 1.106 and one at 1.364, and 17 of 24 quad
-       samples settle (design notes, preset and start-up). A window centred on VCMZ was
-       tried and dropped.
+       seven of eight samples within 0.958 to 1.106 and one at 1.364, and 21 of 24 quad
+       samples settle within the 60 us start-up (design notes, preset and start-up). A
+       window centred on VCMZ was tried and dropped.
      - row quad with mismatch (pending); own row preset_mismatch (8 samples at tt)
    * - 12
      - The slope servo of the preset has a margin near zero around 7.5 MHz, and no bench

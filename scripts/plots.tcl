@@ -84,7 +84,8 @@ proc plots::startup {table} {
 
 # QUADRATURE OF ONE MISMATCH SAMPLE
 # Returns settled (0 or 1), amp_vpp (VO1 over the last 10 us of the run) and error_deg,
-# the quad bench's own figure, which is empty for a sample that has not settled.
+# the quad bench's own figure, which is empty for a sample that has not settled: one under
+# 0.9 Vpp at the end, or one that the quad bench does not read.
 proc plots::quad_sample {path} {
     variable settled_vpp
     set table [wave::read_table $path]
@@ -107,8 +108,16 @@ proc plots::quad_sample {path} {
     if {$amplitude < $settled_vpp} {
         return [dict create settled 0 amp_vpp $amplitude error_deg {}]
     }
-    set error [dict get [figures quad $path] error_deg]
-    return [dict create settled 1 amp_vpp $amplitude error_deg $error]
+    # The quad bench's own reading refuses a sample still growing back or too short of
+    # periods; any other error is a fault of the run or the table and stands.
+    if {[catch {figures quad $path} result]} {
+        if {[string match "VO1 has not settled:*" $result]
+                || [string match "only * rising crossings, * periods needed" $result]} {
+            return [dict create settled 0 amp_vpp $amplitude error_deg {}]
+        }
+        error $result
+    }
+    return [dict create settled 1 amp_vpp $amplitude error_deg [dict get $result error_deg]]
 }
 
 # Worst error of the settled samples and the number that did not settle.

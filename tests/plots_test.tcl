@@ -100,6 +100,12 @@ check dead_amplitude {dict get $dead amp_vpp} {$value < 0.01}
 check dead_no_error {dict get $dead error_deg} {$value eq {}}
 set low [plots::quad_sample [synth_file [file join $work low.dat] a_end 0.44]]
 check under_row_not_settled {dict get $low settled} {$value == 0}
+# Over 0.9 Vpp at the end but still growing by 14% over its last ten periods
+set growing [plots::quad_sample [synth_file [file join $work growing.dat] a0 0.01 a_end 1.0 \
+    tau 60e-6]]
+check growing_not_settled {dict get $growing settled} {$value == 0}
+check growing_amplitude {dict get $growing amp_vpp} {$value > 0.9}
+check growing_no_error {dict get $growing error_deg} {$value eq {}}
 
 # WORST OF THE SAMPLES, BOTH ORDERS
 set a [dict create settled 1 amp_vpp 1.0 error_deg 0.4]

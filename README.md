@@ -39,9 +39,9 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 ## Results
 
 Every whole-circuit figure below is on the extracted core (the drawn VDIBA in both places,
-the other blocks as schematics), from the clean CI run after the larger replica devices of
-the V_C preset (`signoff run signoff/livquad.toml` in a fresh clone), whose time is given
-under Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
+the other blocks as schematics), from the clean CI run of the commit that lengthened the
+quad run (`signoff run signoff/livquad.toml` in a fresh clone), whose time is given under
+Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
 reasons. The datasheet, `doc/datasheet.md`, gives the same figures for a designer who
 integrates the IP.
 
@@ -92,11 +92,10 @@ integrates the IP.
 The slicer rows (8 edges, 59 to 70 ns, 50.6 to 52.1% duty, 31 to 38 mV of hysteresis), the
 detector margins (67 to 76 degrees), bias_slow_start and the R_M return's error rows are met
 at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
-degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 17 of 24
-samples settle, at 0.08 to 1.22 degrees. Sample 3, whose V_C preset lies far above
-equilibrium, dies after release at every corner. In samples 2, 5 and 8 at ff_hot and sample 1
-at ss_cold the envelope overshoots or reaches its final value, falls to 0.05 to 0.67 Vpp and
-is still growing back when the run ends 35 us after release.
+degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 21 of 24
+samples settle within the 60 us start-up, at 0.05 to 1.22 degrees. Sample 3, whose V_C preset
+lies far above equilibrium, does not at any corner: its envelope dies after release and, at
+tt, returns only 52 us later.
 
 ## Ports
 

@@ -85,7 +85,7 @@ VDDD 1.32 V).
 
 Whole-circuit figures are on the transistors with the drawn VDIBA core extracted in both
 places and the other blocks as schematics, at code 16 unless stated, from the clean CI run
-after the larger replica devices of the V_C preset (`signoff run signoff/livquad.toml`). Model
+of the commit that lengthened the quad run (`signoff run signoff/livquad.toml`). Model
 figures are marked. Rows the design does not meet stand in `signoff/pending` with their
 reasons and are marked here.
 
@@ -97,7 +97,7 @@ reasons and are marked here.
 | THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.40 | 0.38 |
 | THD of VO2 (%) | at most 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
 | quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
-| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 17 of 24 samples settle, at 0.08 to 1.22 | | |
+| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 21 of 24 samples settle, at 0.05 to 1.22 | | |
 | start-up, EN to 90% of final (us) | at most 60 | 30.6 | 15.7 | 26.5 |
 | amplitude overshoot (%) | at most 10 | 0.07 | 0.10 | 1.61 |
 | supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.569 | 0.455 | 0.735 |
