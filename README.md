@@ -219,17 +219,20 @@ sign-off run of the Results.
 | `make records` | the records too long for CI, written to `doc/records.md` |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The clean `.ci/run` after the larger replica devices of the V_C preset (a fresh
-clone, empty HOME) exited 0 after 1791 s (30 minutes) of wall time on this 8-core machine,
-with 205 minutes of CPU time (202 user, 2.8 system). The run of the slicer commit before it
-took 2424 s and 280 CPU-minutes. The CPU time is still over the about 150 CPU-minutes that
-CI is meant to take; on 2 cores that is about 103 minutes, an estimate that was not run. Its verdicts were
-SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows, every miss on the pending list, the
-three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
+CPU time. The clean `.ci/run` of the commit that lengthened the quad run (a fresh clone,
+empty HOME) exited 0 after 1900 s (32 minutes) of wall time on this 8-core machine, with 218
+minutes of CPU time (215 user, 2.7 system). The same circuit with the quad run 25 us shorter
+took 1791 s and 205 CPU-minutes, and the run of the slicer commit 2424 s and 280
+CPU-minutes. Both figures are still over the 30 minutes and about 150 CPU-minutes that CI is
+meant to take; on 2 cores that is about 109 minutes, an estimate that was not run. Its
+verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows, every miss on the
+pending list, the three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
 
-`make plots` took 53 minutes and 88 CPU-minutes, and `make records` at tt 64 minutes and 159
-CPU-minutes, each once on the working tree of the slicer commit with other runs sharing the
-machine.
+`make plots` took 24 minutes and 34 CPU-minutes on the larger replica devices, with other
+runs sharing the machine, and its quad plot was drawn again after the quad run was lengthened
+(`tclsh scripts/plots.tcl quad`, 7 minutes and 13 CPU-minutes). `make records` at tt took 64
+minutes and 159 CPU-minutes once on the working tree of the slicer commit, and was not run
+again since.
 
 ## Layout of the repository
 
