@@ -588,8 +588,9 @@ run is named.
   copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
 - The clean CI run of the commit that lengthened the quad run took 1900 s and 218
   CPU-minutes, against 30 minutes and 150 (1791 s and 205 with the quad run 25 us shorter,
-  2424 s and 280 CPU-minutes for the slicer commit's run, 481 for the one before). The trim bench's 27 runs and the 24 quad samples hold more than half of the
-  simulated time (counted on the slicer commit's run).
+  2424 s and 280 CPU-minutes for the slicer commit's run, 481 for the one before). The
+  trim bench's 27 runs and the 24 quad samples hold more than half of the simulated time
+  (counted on the slicer commit's run).
 - VO1 sits about 79 mV below VCM at tt while VO2 is within 2 mV of it (means over the last
   ten periods of the osc run of `make plots`, with the slicer before this one). The slicer
   compares VO1 with VCM, so FOUT's duty cycle is off 50% on the whole circuit, although the
