@@ -502,7 +502,11 @@ keeps its power-up.
   sample 8 at tt and at ss_cold and sample 6 at ff_hot newly failed, and samples 2 and 5 at
   ff_hot newly settled. The servo's margin fell to 61.3 degrees
   at ff_hot (runs a6_mc, a6_pre and a `make test` stopped once the quad rows were in). It
-  was dropped.
+  was dropped. Read 60 us after release (run a6_q100, once the quad run had been
+  lengthened), the same circuit settles 22 of 24 samples (0.05 to 1.22 degrees; sample 3
+  fails at tt and ff_hot) against 21 of 24 for the kept one. It was not taken up: the servo
+  would first need its compensation retuned for the larger pair, since its margin fell by 6
+  to 10 degrees at the corners and the crossing ss_bcs had only 62.7 degrees to give.
 
 ## R_M over the trim range
 
