@@ -505,7 +505,7 @@ keeps its power-up.
   was dropped. Read 60 us after release (run a6_q100, once the quad run had been
   lengthened), the same circuit settles 22 of 24 samples (0.05 to 1.22 degrees; sample 3
   fails at tt and ff_hot) against 21 of 24 for the kept one. It was not taken up: the servo
-  would first need its compensation retuned for the larger pair, since its margin fell by 6
+  would first need its compensation retuned for the larger pair, since its margin fell by 7
   to 10 degrees at the corners and the crossing ss_bcs had only 62.7 degrees to give.
 
 ## R_M over the trim range
