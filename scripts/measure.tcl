@@ -28,11 +28,11 @@ proc figures {mode path} {
     set result [list freq_mhz [expr {$frequency / 1e6}] error_deg $error]
     if {$mode eq "quad"} {
         # A sample that died after EN and is growing back has no settled phase to read.
-        set last [lrange [wave::envelope $times $vo1 [wave::rising $times $vo1]] \
-            end-[expr {$settled_periods - 1}] end]
-        set amps [lsort -real [lmap pair $last {lindex $pair 1}]]
+        set edges [lrange [wave::rising $times $vo1] end-$settled_periods end]
+        set amps [lsort -real [lmap pair [wave::envelope $times $vo1 $edges] {lindex $pair 1}]]
         if {[lindex $amps end] > $settled_spread * [lindex $amps 0]} {
-            error [format "VO1 has not settled: its last %d periods run from %.3g to %.3g Vpp" \
+            return -code error -errorcode {WAVE UNSETTLED} [format \
+                "VO1 has not settled: its last %d periods run from %.3g to %.3g Vpp" \
                 $settled_periods [lindex $amps 0] [lindex $amps end]]
         }
         return $result

@@ -110,12 +110,11 @@ proc plots::quad_sample {path} {
     }
     # The quad bench's own reading refuses a sample still growing back or too short of
     # periods; any other error is a fault of the run or the table and stands.
-    if {[catch {figures quad $path} result]} {
-        if {[string match "VO1 has not settled:*" $result]
-                || [string match "only * rising crossings, * periods needed" $result]} {
+    if {[catch {figures quad $path} result options]} {
+        if {[dict get $options -errorcode] in {{WAVE UNSETTLED} {WAVE SHORT}}} {
             return [dict create settled 0 amp_vpp $amplitude error_deg {}]
         }
-        error $result
+        return -options $options $result
     }
     return [dict create settled 1 amp_vpp $amplitude error_deg [dict get $result error_deg]]
 }

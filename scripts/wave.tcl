@@ -72,7 +72,8 @@ proc wave::difference {a b} {
 proc wave::last_periods {times values n} {
     set edges [wave::rising $times $values]
     if {[llength $edges] < $n + 1} {
-        error "only [llength $edges] rising crossings, $n periods needed"
+        return -code error -errorcode {WAVE SHORT} \
+            "only [llength $edges] rising crossings, $n periods needed"
     }
     set t_stop [lindex $edges end]
     set t_start [lindex $edges end-$n]
