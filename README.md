@@ -227,6 +227,9 @@ CPU-minutes. Both figures are still over the 30 minutes and about 150 CPU-minute
 meant to take; on 2 cores that is about 109 minutes, an estimate that was not run. Its
 verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows, every miss on the
 pending list, the three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
+The clean `.ci/run` of the commit after it, which gives the quad reading's refusals error
+codes and changes no figure, gave the same verdicts and figures in 2059 s of wall time and
+236 CPU-minutes (233 user, 2.9 system) on the same machine.
 
 `make plots` took 24 minutes and 34 CPU-minutes on the larger replica devices, with other
 runs sharing the machine, and its quad plot was drawn again after the quad run was lengthened
