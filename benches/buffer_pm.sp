@@ -1,12 +1,19 @@
 vdiba buffer loop gain, closed-loop phase and distortion
-* SUPPLIES AND REFERENCES
+* SUPPLIES AND BIAS
+* The VDIBA, its loads and the references take legs of the circuit's own bias, as at the top
+* level, because the buffer's currents and its crossover follow that bias over the corners.
+* The bias and references sit on vddb, so that iq_ua is the buffer's own.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-iib vdd ib 5u
-ecm vcm 0 vdd 0 0.58
-ivz vdd vcmz 5u
-xnz vcmz vcmz 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vddb vddb 0 {vdd}
+xbias vddb 0 ibl1 ib ibl2 ibref ib5 ib6 ib7 bias_cgm
+xref vddb 0 ibref vcm vcmz vzpre vcm_ref
 vvc vc 0 2.4
+
+* UNUSED BIAS LEGS
+xnu5 ib5 ib5 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnu6 ib6 ib6 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnu7 ib7 ib7 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * TRIM AT CODE 16
 vtrh th 0 {vdd}
@@ -36,9 +43,8 @@ rl w cmo 10k
 cl w cmo 10p
 cwl w 0 50f
 cgates w 0 30f
-iibl vddl ibl 10u
-xld1 vddl 0 ibl w vcm zl1 wl1 vcm vcmz 0 vc pl1a pl1b pl1c pl1d pl1e pl1f wl1 vdiba
-xld2 vddl 0 ibl vcm w zl2 wl2 vcm vcmz 0 vc pl2a pl2b pl2c pl2d pl2e pl2f wl2 vdiba
+xld1 vddl 0 ibl1 w vcm zl1 wl1 vcm vcmz 0 vc pl1a pl1b pl1c pl1d pl1e pl1f wl1 vdiba
+xld2 vddl 0 ibl2 vcm w zl2 wl2 vcm vcmz 0 vc pl2a pl2b pl2c pl2d pl2e pl2f wl2 vdiba
 ezl zl 0 vcmz 0 1
 vzl1 zl1 zl 0
 vzl2 zl2 zl 0
