@@ -266,3 +266,9 @@ Later findings
      - The level shift copies the latch's currents into thin-oxide diodes and compares them
        on the VDDD side, with four fewer rail-to-rail edges.
      - slicer rows; cost comparison in the design notes
+   * - 24
+     - On bias_cgm's leg (6.62 uA at ff_hot) the w- buffer kept 59.3 degrees extracted. Its
+       benches used an ideal 5 uA.
+     - minor
+     - A 3 kOhm rppd in series with Cc moves the Miller zero into the left half-plane.
+     - rows buffer_pm, buffer_pm_drawn

@@ -15,7 +15,7 @@ Each run was made as
 signoff sim benches/crossings.toml BENCH ... --corner CROSSING --samples 0 --out build/cross/CROSSING
 ```
 
-on the schematics, one sample, without mismatch, on the netlists of the commit that brought the slicer's thin-oxide level shift and the fifth R_M unit (runs build/cross, build/cross2 and build/cross3 of that work). The presetpm, agcloop and preset rows were run again on the netlists with the larger replica devices of the V_C preset and its mended agcloop stand-in (run build/cross4), and the vc_headroom_31_v row is new there.
+on the schematics, one sample, without mismatch, on the netlists of the commit that brought the slicer's thin-oxide level shift and the fifth R_M unit (runs build/cross, build/cross2 and build/cross3 of that work). The presetpm, agcloop and preset rows were run again on the netlists with the larger replica devices of the V_C preset and its mended agcloop stand-in (run build/cross4), and the vc_headroom_31_v row is new there. The buffer rows are from the buffer bench biased from bias_cgm and vcm_ref, on the netlists with the series resistor on the buffer's Miller capacitor (run build/cross5).
 
 ## Results
 
@@ -23,8 +23,8 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 |---|---|---|---|---|---|
 | vdiba.gm_us | reported | 8.07 | 10.12 | 10.09 | 8.22 |
 | vdiba.hd3_pct | reported | 0.031 | 0.084 | 0.057 | 0.046 |
-| buffer.pm_deg | >= 60 | 64.1 | 62.8 | 60.1 | 66.4 |
-| buffer.thd_pct | reported | 0.25 | 0.29 | 0.28 | 0.29 |
+| buffer.pm_deg | >= 60 | 71.9 | 67.3 | 65.6 | 72.6 |
+| buffer.thd_pct | reported | 0.43 | 0.14 | 0.24 | 0.31 |
 | rm.hd2_pct | reported | 1.06 | 0.36 | 1.06 | 0.36 |
 | trimgm.span | >= 1.70 | 1.704 | 1.704 | 1.703 | 1.704 |
 | trimgm.step_max_pct | <= 1.9 | 1.84 | 1.83 | 1.84 | 1.83 |
@@ -61,7 +61,7 @@ Every block figure with a limit is met except the agcloop rows, the preset at th
 
 The tightest margins are at ss_bcs, where slow transistors meet small cmim capacitors:
 
-- The w- buffer has 60.1 degrees (64.1 at ss_cold_high).
+- The w- buffer has 65.6 degrees (71.9 at ss_cold_high), since rppd at bcs raises the bias leg and with it the crossover.
 - The R_M return servo has 62.0 degrees, since its 4 pF dominant pole shrinks with the cmim.
 - The slope servo of the preset has 62.7 degrees for the same reason.
 - The trim span is 1.703 against 1.70. The span is a ratio of mirror legs and hardly moves with the corner.

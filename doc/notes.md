@@ -55,6 +55,19 @@ Figures here are schematic simulations at the corner named.
   4 degrees and tracks like the lag does (rppd times cmim).
 - The trim span was 1.693 against 1.70 with coarse steps of 1.5%. Larger coarse legs give
   steps near 1.64% and a span of 1.704.
+- The buffer benches fed the VDIBA from an ideal 5 uA at every corner, which the top level
+  never does. bias_cgm's leg gives 3.84, 5.01 and 6.62 uA at ss_cold, tt and ff_hot, since
+  its current goes as 1/(K' R^2), and the buffer's currents follow it. On that leg the
+  crossover rose from 5.03 MHz at tt to 5.98 MHz at ff_hot and the extracted margin fell to
+  59.3 degrees (61.1 at tt, 62.3 at ss_cold), and the schematic read 59.8 at the ss_bcs
+  crossing. The benches now take bias_cgm and vcm_ref as the top level does. A 3 kOhm rppd
+  in series with Cc, twice 1/gm of the output PMOS, moves the Miller zero from about 90 MHz
+  in the right half-plane into the left one, and the bias keeps it there, since gm goes as
+  1/rppd. The extracted margin is then 67.2, 68.5 and 65.2 degrees at tt, ss_cold and
+  ff_hot, and the closed-loop phase at 1 MHz moves by under 0.06 degrees. Cc of 30 um sides
+  gave only 62.7 degrees at ff_hot and slowed the crossover by 11%. The peaking that the
+  zero removes lowers the gain at 1 MHz by about 0.4%, and with it the frequency (0.9956
+  against 0.9989 MHz in the osc bench at tt).
 
 ## Amplitude loop
 
