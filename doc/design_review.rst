@@ -272,3 +272,9 @@ Later findings
      - minor
      - A 3 kOhm rppd in series with Cc moves the Miller zero into the left half-plane.
      - rows buffer_pm, buffer_pm_drawn
+   * - 25
+     - The power-on delay is a timer. A 200 us ramp or a 10 us outage with EN tied high
+       releases it before the preset settles.
+     - moderate
+     - EN is tied high only with a ramp of 10 us or less from a discharged part.
+     - datasheet, Start-up

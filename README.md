@@ -52,8 +52,8 @@ integrates the IP.
 | thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
 | amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.993 | 1.010, 0.988 |
 | balance | VO2 against VO1 (dB) | 0.5 | 0.10 | 0.01 | 0.19 |
-| startup | EN to 90% of final (us) | 60 | 30.6 | 15.7 | 26.5 |
-| overshoot | envelope overshoot (%) | 10 | 0.07 | 0.10 | 1.61 |
+| startup | EN to 90% of final, EN 30 us after the ramp ends (us) | 60 | 30.6 | 15.7 | 26.5 |
+| overshoot | envelope overshoot, without mismatch (%) | 10 | 0.07 | 0.10 | 1.61 |
 | idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.569 | | |
 | quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
 | trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.59 (code 30) | 0.73 (code 2) |
@@ -78,7 +78,7 @@ integrates the IP.
 | restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
 | trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
 | trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
-| poweren_startup, poweren_overshoot (own) | EN high from power-up, from the ramp's start (us, %) | 60, 10 | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
+| poweren_startup, poweren_overshoot (own) | EN tied high, 10 us ramp, from the ramp's start (us, %) | 60, 10 | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
 | preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.007, 1.066, 1.073 | 0.905, 0.962, 1.006 (codes 0 and 16 not met) | 1.085, 1.106, 1.084 |
 | preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | not met: 0.958 to 1.106 in seven, 1.364 in sample 3 | | |
 | preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 70.7 | 74.3 | 67.9 |
@@ -89,9 +89,9 @@ integrates the IP.
 | agc_vc_ripple (own) | V_C ripple, settled (mV) | 2 | 0.74 | 0.78 | 0.81 |
 | vcmz_follower_pm, vzpre_follower_pm (own) | (deg) | 60 | 80.0, 98.8 | 83.4, 103.7 | 76.6, 94.9 |
 
-The slicer rows (8 edges, 59 to 70 ns, 50.6 to 52.1% duty, 31 to 38 mV of hysteresis), the
-detector margins (67 to 76 degrees), bias_slow_start and the R_M return's error rows are met
-at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
+The slicer rows (8 edges, 59 to 70 ns, 50.6 to 52.1% duty, 31 to 38 mV of trip-point
+difference on a 10 mV/us triangle), the detector margins (67 to 76 degrees),
+bias_slow_start and the R_M return's error rows are met at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
 degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 21 of 24
 samples settle within the 60 us start-up, at 0.05 to 1.22 degrees. Sample 3, whose V_C preset
 lies far above equilibrium, does not at any corner: its envelope dies after release and, at
@@ -117,13 +117,17 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 
 - The internal enable is EN and a power-on delay, which releases about 24.5 us after the
   supply ramp starts at tt and about 30 us at ss_cold. The holds, the detector reset and the
-  preset act while it is low, so a part powered up with EN tied high starts as from an EN
-  edge (poweren bench; release times from the preset work runs build/preset/pe_tt_c and
-  pe_ss_c).
-- EN should rise no earlier than 30 us after the supply ramp starts (20 us after a 10 us
-  ramp ends), when the bias, the references and the V_C preset have settled. An earlier EN
-  waits for the internal release. The benches ramp both supplies in 10 us and raise EN at
-  40 us.
+  preset act while it is low (release times from the preset work runs build/preset/pe_tt_c
+  and pe_ss_c).
+- EN should rise at least 30 us after both supplies are within their operating range, when
+  the bias, the references and the V_C preset have settled. The benches ramp both supplies
+  in 10 us and raise EN at 40 us.
+- EN may be tied high only with a supply ramp of 10 us or less from a discharged part
+  (poweren bench). The power-on delay is a timer and not a supply monitor, so with a slower
+  ramp, or when the supplies return after a short outage, it can end before the preset has
+  settled: a 200 us ramp and a 10 us outage both fail with EN tied high (runs at tt and code
+  16 outside CI, which has no bench for them). After an outage, take EN low and raise it
+  again 30 us after the supplies are back.
 - EN low for 5 us is enough for a restart (the last EN pulse of the start31 bench, at code
   0).
 - TRIM may change only while EN is low, and EN may rise 15 us after the change. The start0

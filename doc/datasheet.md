@@ -74,7 +74,8 @@ The drawn core is one VDIBA with its R_M pair, used in both places. Its picture 
 | Load on VO1 and VO2, to the front end's VCM-level node | | 10 kOhm in parallel with 10 pF | | |
 | VSET - VCM | | 0.50 | | V |
 | Source resistance of VSET | | | 100 | kOhm |
-| Supply ramp | | 10 | | us |
+| Supply ramp with EN tied high | | | 10 | us |
+| EN rise after both supplies are within range | 30 | | | us |
 | CLK of the meter | | 10 | | MHz |
 
 The corners of every figure below are tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V,
@@ -98,8 +99,8 @@ reasons and are marked here.
 | THD of VO2 (%) | at most 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
 | quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
 | quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 21 of 24 samples settle, at 0.05 to 1.22 | | |
-| start-up, EN to 90% of final (us) | at most 60 | 30.6 | 15.7 | 26.5 |
-| amplitude overshoot (%) | at most 10 | 0.07 | 0.10 | 1.61 |
+| start-up, EN to 90% of final, EN 30 us after the ramp ends (us) | at most 60 | 30.6 | 15.7 | 26.5 |
+| amplitude overshoot, without mismatch (%) | at most 10 | 0.07 | 0.10 | 1.61 |
 | supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.569 | 0.455 | 0.735 |
 | V_C, settled (V) | | 2.40 | 2.40 | 2.52 |
 | untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.06 | -19.9 | +27.7 |
@@ -127,7 +128,7 @@ Start-up and overshoot at the other codes and sequences (own rows of the sign-of
 | TRIM 0 to 31 while EN is low | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
 | TRIM 31 to 0 while EN is low | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
 | restart after EN low for 5 us, code 0 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
-| EN high from power-up, from the ramp's start | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
+| EN tied high, 10 us ramp, from the ramp's start | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
 
 ## Model
 
@@ -185,10 +186,19 @@ follows the trim code. The power-on delay releases about 24.5 us after the suppl
 starts at tt and about 30 us at ss_cold, once V_C at code 0, the slowest case, is within 1%
 of its preset.
 
-- EN should rise at least 30 us after the supply ramp starts. An earlier EN, or EN tied
-  high, waits for the internal release, and the part then starts as from an EN edge.
-- After EN rises the precharge on C1 starts the oscillation at once, the amplitude sags a
-  little while the integrator winds down, and then rises to its final value from below.
+- EN should rise at least 30 us after both supplies are within their operating range.
+- EN may be tied high only with a supply ramp of 10 us or less from a discharged part. The
+  power-on delay is a timer and not a supply monitor, so with a slower ramp, or when the
+  supplies return after a short outage, it can end before the preset has settled: a 200 us
+  ramp and a 10 us outage both fail with EN tied high (runs at tt and code 16 outside CI).
+  After an outage, take EN low and raise it again 30 us after the supplies are back.
+- After EN rises the precharge on C1 starts the oscillation at once. The amplitude then
+  falls while the integrator winds down, to about 0.46 Vpp at tt and to a quarter of its
+  final value or less at ff_hot, where VO1 does not cross VCM from about 4 to 18 us after
+  EN (start-up plot). It then rises to its final value from below.
+- With mismatch a sample can die after release and overshoot to about 2 Vpp before it
+  settles (sample 3 of the quad bench, on the pending list), so the overshoot figures hold
+  without mismatch only.
 - EN low for 5 us is enough for a restart. V_C keeps its running value, so a restart
   starts near equilibrium.
 
@@ -317,9 +327,9 @@ VDIBA1 sees no DC load from R_M. From code 24 up it adds a fifth R_M unit on z1.
 A 2.5 uA pair with diode loads compares VO1 with VCM, and half copies of its two currents
 meet at FOUT on the VDDD side, so FOUT ramps at their difference into its load. There is no
 latch and no inverter. FOUT edges take about 100 ns (10 to 90%) into 0.5 pF, and FOUT must
-drive a synchroniser or a Schmitt input, as in the meter. With VO1 held at VCM, while EN is
-low, FOUT rests high at 0.81 to 0.87 of VDDD rather than at the rail (design notes,
-simulation cost).
+drive a synchroniser or a Schmitt input, as in the meter. With VO1 held at VCM, FOUT rests
+high at 0.81 to 0.87 of VDDD rather than at the rail (design notes, simulation cost). On
+the circuit VO1 sits below VCM while EN is low, and FOUT rests low there.
 
 | Port | Function |
 |---|---|
@@ -327,13 +337,19 @@ simulation cost).
 | in, vcm | VO1 and its common mode |
 | fout | VO1 sliced, 0 to VDDD |
 
-| Figure (slicer bench of the clean CI run, 1.0 Vpp at 1 MHz, 0.5 pF) | tt | ss_cold | ff_hot |
+| Figure (slicer bench of the clean CI run, 1.0 Vpp at 1 MHz, 0.5 pF, ideal 5 uA bias) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | delay, mean of rising and falling (ns, at most 100) | 65.4 | 58.7 | 70.5 |
 | duty cycle (%, 45 to 55) | 51.4 | 50.6 | 52.1 |
-| hysteresis (mV, 10 to 100) | 38.3 | 31.3 | 37.0 |
+| trip-point difference on a 10 mV/us triangle (mV, 10 to 100) | 38.3 | 31.3 | 37.0 |
 | rise and fall, 10 to 90% (ns) | 98, 128 | 102, 132 | 95, 131 |
 | VDD and VDDD current (uA) | 5.2, 3.3 | 5.1, 2.8 | 5.3, 3.9 |
+
+The static hysteresis is smaller, under the 10 mV of the trip-point row, since most of that
+difference is the comparator's slow response near its threshold (DC sweeps up and down,
+outside CI). On the circuit's own bias leg (3.84 uA at ss_cold and 6.62 uA at ff_hot, at
+the operating point of the buffer bench) the delay is longest at ss_cold and shortest at
+ff_hot, the reverse of the table (runs outside CI).
 
 ### livquad_meter
 

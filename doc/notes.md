@@ -327,8 +327,8 @@ and 0.001 points and the amplitudes by 0.05%, and the supply current fell by 4.5
 The price is slower, softer edges. FOUT takes 95 to 105 ns to rise and 107 to 150 ns to
 fall (10 to 90%) at the corners and crossings, monotonic, against 0.6 ns before, and the
 delay rose from 31 ns to 59 to 71 ns. Between edges FOUT sits 43 to 51 mV above VSS and 32
-to 37 mV below VDDD. With VO1 held at VCM, as while EN is low, it rests high at 0.81 to
-0.87 of VDDD instead of at the rail, and the slicer then draws 6 to 8 uA from VDDD (step
+to 37 mV below VDDD. With VO1 held at VCM it rests high at 0.81 to 0.87 of VDDD instead
+of at the rail, and the slicer then draws 6 to 8 uA from VDDD (step
 runs in build/slicer2, not a bench). Its VDD current fell from 9.7 to 5.1 uA. The meter
 synchronises FIN in two flops, so the slow edges reach its counter as clean single steps.
 
