@@ -270,7 +270,7 @@ Later findings
      - On bias_cgm's leg (6.62 uA at ff_hot) the w- buffer kept 59.3 degrees extracted. Its
        benches used an ideal 5 uA.
      - minor
-     - A 3 kOhm rppd in series with Cc moves the Miller zero into the left half-plane.
+     - A 1.5 kOhm rppd (1/gm of xmop) in series with Cc cancels the Miller zero.
      - rows buffer_pm, buffer_pm_drawn
    * - 25
      - The power-on delay is a timer. A 200 us ramp or a 10 us outage with EN tied high

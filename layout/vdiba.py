@@ -519,7 +519,7 @@ def main():
         # R_F and R_A share one segment, 15 and 7 of them (107.0 and 49.9 kOhm), so their ratio tracks
         block.row("feedback", [("res", [("vx", "ws", [("rppd", 13.77, 15)]), ("s1", "s2", [("rppd", 13.77, 7)])], 0.5, "vss")]),
         # xrz is two segments, so that both of its ends land at the bottom
-        block.row("caps", [("cap", "xcf"), ("cap", "xca"), ("res", [("cz", "gp", [("rppd", 5.65, 2)])], 1.0, "vss"),
+        block.row("caps", [("cap", "xcf"), ("cap", "xca"), ("res", [("cz", "gp", [("rppd", 2.75, 2)])], 1.0, "vss"),
                            ("cap", "xcc")])]
     block.stack(rows)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -79,7 +79,7 @@ xmbns vfn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.6
 xmop w gp vdd vdd sg13_hv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; about 50 uA quiescent
 xmon w gn vss vss sg13_hv_nmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xcc w cz cap_cmim w=28u l=28u ; 1.2 pF, loop crossover near 5 MHz with the 10 pF load
-xrz cz gp vss rppd w=1u l=11.3u b=0 ; 3 kOhm, twice 1/gm of xmop, so the Miller zero lies in the left half-plane as the bias moves gm with 1/rppd
+xrz cz gp vss rppd w=1u l=5.5u b=0 ; 1.5 kOhm, 1/gm of xmop, cancels the Miller zero at every corner, since the bias sets gm as 1/rppd
 
 * R_M
 xmr1a rm vc vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -23,8 +23,8 @@ on the schematics, one sample, without mismatch, on the netlists of the commit t
 |---|---|---|---|---|---|
 | vdiba.gm_us | reported | 8.07 | 10.12 | 10.09 | 8.22 |
 | vdiba.hd3_pct | reported | 0.031 | 0.084 | 0.057 | 0.046 |
-| buffer.pm_deg | >= 60 | 71.9 | 67.3 | 65.6 | 72.6 |
-| buffer.thd_pct | reported | 0.43 | 0.14 | 0.24 | 0.31 |
+| buffer.pm_deg | >= 60 | 68.7 | 64.5 | 62.8 | 69.6 |
+| buffer.thd_pct | reported | 0.44 | 0.14 | 0.24 | 0.31 |
 | rm.hd2_pct | reported | 1.06 | 0.36 | 1.06 | 0.36 |
 | trimgm.span | >= 1.70 | 1.704 | 1.704 | 1.703 | 1.704 |
 | trimgm.step_max_pct | <= 1.9 | 1.84 | 1.83 | 1.84 | 1.83 |
@@ -61,7 +61,7 @@ Every block figure with a limit is met except the agcloop rows, the preset at th
 
 The tightest margins are at ss_bcs, where slow transistors meet small cmim capacitors:
 
-- The w- buffer has 65.6 degrees (71.9 at ss_cold_high), since rppd at bcs raises the bias leg and with it the crossover.
+- The w- buffer has 62.8 degrees (68.7 at ss_cold_high), since rppd at bcs raises the bias leg and with it the crossover.
 - The R_M return servo has 62.0 degrees, since its 4 pF dominant pole shrinks with the cmim.
 - The slope servo of the preset has 62.7 degrees for the same reason.
 - The trim span is 1.703 against 1.70. The span is a ratio of mirror legs and hardly moves with the corner.

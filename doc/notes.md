@@ -60,14 +60,23 @@ Figures here are schematic simulations at the corner named.
   its current goes as 1/(K' R^2), and the buffer's currents follow it. On that leg the
   crossover rose from 5.03 MHz at tt to 5.98 MHz at ff_hot and the extracted margin fell to
   59.3 degrees (61.1 at tt, 62.3 at ss_cold), and the schematic read 59.8 at the ss_bcs
-  crossing. The benches now take bias_cgm and vcm_ref as the top level does. A 3 kOhm rppd
-  in series with Cc, twice 1/gm of the output PMOS, moves the Miller zero from about 90 MHz
-  in the right half-plane into the left one, and the bias keeps it there, since gm goes as
-  1/rppd. The extracted margin is then 67.2, 68.5 and 65.2 degrees at tt, ss_cold and
-  ff_hot, and the closed-loop phase at 1 MHz moves by under 0.06 degrees. Cc of 30 um sides
-  gave only 62.7 degrees at ff_hot and slowed the crossover by 11%. The peaking that the
-  zero removes lowers the gain at 1 MHz by about 0.4%, and with it the frequency (0.9956
-  against 0.9989 MHz in the osc bench at tt).
+  crossing. The benches now take bias_cgm and vcm_ref as the top level does.
+- The fix is an rppd xrz in series with Cc, which moves the Miller zero (about 90 MHz in the
+  right half-plane, gm of xmop 0.67 mS at tt) out of the way. It also takes out part of the
+  loop's excess phase at 1 MHz, so the buffer's gain there falls a little, and with it the
+  frequency and the equilibrium V_C. The preset does not follow, so at ff_hot it lies further
+  above equilibrium, and the envelope, which already falls to a quarter at start-up,
+  overshoots more. With xrz at 3 kOhm, twice 1/gm, the margin was 67.2, 68.5 and 65.2
+  degrees, but poweren_overshoot read 10.42% at ff_hot against 5.92 before (the clean
+  .ci/run of that commit, which failed on this row; osc overshoot 5.64 against 1.61). Ideal
+  resistors in place of xrz in copies of that run's ff_hot decks gave 6.71, 8.05, 8.76, 9.37
+  and 10.42% for 0, 1, 1.5, 2 and 3 kOhm (runs by hand, not kept). A Cc of 30 um sides gave
+  only 62.7 degrees at ff_hot and slowed the crossover by 11%, which lowers the gain at 1 MHz
+  as well, so it was not taken.
+- xrz is now 1.5 kOhm, 1/gm of xmop, which cancels the zero. Since the bias sets gm as 1/rppd
+  and xrz is rppd, the cancellation holds at every corner. Extracted margins are 64.2, 65.5
+  and 62.3 degrees at tt, ss_cold and ff_hot, and the osc and poweren benches at ff_hot read
+  3.99 and 8.62% of overshoot (signoff sim in this work).
 
 ## Amplitude loop
 
