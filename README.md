@@ -39,48 +39,48 @@ gm1 = gm2 at every code and the balance does not move with the trim.
 ## Results
 
 Every whole-circuit figure below is on the extracted core (the drawn VDIBA in both places,
-the other blocks as schematics), from the clean CI run of the commit that lengthened the
-quad run (`signoff run signoff/livquad.toml` in a fresh clone), whose time is given under
-Running. Model figures are marked. Rows not met stand in `signoff/pending` with their
-reasons. The datasheet, `doc/datasheet.md`, gives the same figures for a designer who
-integrates the IP.
+the other blocks as schematics), from the clean CI run of commit 502978c, which set the
+buffer's series resistor on Cc to 1/gm (`signoff run signoff/livquad.toml` in a fresh
+clone), whose time is given under Running. Model figures are marked. Rows not met stand in
+`signoff/pending` with their reasons. The datasheet, `doc/datasheet.md`, gives the same
+figures for a designer who integrates the IP.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 0.9989 | 0.8008 | 1.2695 |
-| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.32 | 0.40 | 0.38 |
-| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
-| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.993 | 1.010, 0.988 |
-| balance | VO2 against VO1 (dB) | 0.5 | 0.10 | 0.01 | 0.19 |
-| startup | EN to 90% of final, EN 30 us after the ramp ends (us) | 60 | 30.6 | 15.7 | 26.5 |
-| overshoot | envelope overshoot, without mismatch (%) | 10 | 0.07 | 0.10 | 1.61 |
+| main_tt, main | frequency at code 16 (MHz) | 0.97 to 1.03 at tt, 0.75 to 1.30 | 0.9974 | 0.7997 | 1.2675 |
+| thd_vo1_tt, thd_vo1 | THD of VO1 (%) | 1 at tt, 2 | 0.31 | 0.40 | 0.37 |
+| thd_vo2_tt, thd_vo2 | THD of VO2 (%) | 1 at tt, 2 | 0.37 | 0.48 | 0.57 |
+| amp_vo1, amp_vo2 | amplitude (Vpp) | 0.9 to 1.1 | 1.002, 0.992 | 0.995, 0.994 | 1.010, 0.989 |
+| balance | VO2 against VO1 (dB) | 0.5 | 0.09 | 0.01 | 0.18 |
+| startup | EN to 90% of final, EN 30 us after the ramp ends (us) | 60 | 31.7 | 15.7 | 27.3 |
+| overshoot | envelope overshoot, without mismatch (%) | 10 | 0.07 | 0.11 | 3.99 |
 | idd | supply current, VDD and VDDD (mA) | 0.7 at tt | 0.569 | | |
 | quad | quadrature error with mismatch (deg) | 3 | not met, see pending | not met | not met |
-| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.11 (code 16) | 0.59 (code 30) | 0.73 (code 2) |
-| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.24 | 2.72 | 3.08 |
-| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.06 | -19.9 | 27.7 |
-| trim_step, model | largest step of the 32-code sweep (%) | 2 | 1.81 | 1.81 | 1.80 |
-| trim_reach_low, _high, model | lowest and highest frequency (MHz) | below and above 1.0 | 0.765, 1.288 | 0.612, 1.031 | 0.973, 1.639 |
-| model_freq | model against transistors at code 16 (%) | 3 | 0.34 | 0.18 | 0.49 |
-| model_settle, model | amplitude-loop settling to 2% (us) | reported | 54.5 | 57.9 | 28.7 |
+| trim_error | best of three codes from 1.00 MHz (%) | 1.5 | 0.26 (code 16) | 0.36 (code 30) | 0.63 (code 2) |
+| trim_held | that code over -40 to 85 C and 3.0 to 3.6 V (%) | 4 | 2.38 | 2.49 | 2.98 |
+| trim_untrimmed | code 16 from 1.00 MHz (%) | reported | -0.21 | -20.0 | 27.5 |
+| trim_step, model | largest step of the 32-code sweep (%) | 2 | 1.80 | 1.81 | 1.80 |
+| trim_reach_low, _high, model | lowest and highest frequency (MHz) | below and above 1.0 | 0.764, 1.284 | 0.612, 1.028 | 0.972, 1.635 |
+| model_freq | model against transistors at code 16 (%) | 3 | 0.33 | 0.18 | 0.40 |
+| model_settle, model | amplitude-loop settling to 2% (us) | reported | 54.6 | 59.2 | 28.4 |
 | testmode | meter count against FOUT's edges in its gate (counts) | 1 | 0 | 0 | 0 |
 | meter_failures, meter_reset, meter_reads | meter bench around the model (tt only) | 0, 0, 6 | 0, 0, 5 | | |
 | flow_violations, setup and hold slack | meter through the stock flow, 5% derate (ns) | 0, positive | 0 violations; slow 78.77 and 0.297, fast 79.49 and 0.124 | | |
-| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.970 | 1.008, 1.004 |
-| balance_trimmed | (dB) | 0.5 | 0.10 | 0.22 | 0.03 |
-| buffer_pm | buffer phase margin (deg) | 60 | 61.2 | 60.7 | 60.9 |
-| agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.9 |
+| amp_vo1_trimmed, amp_vo2_trimmed | amplitude at the trimmed code (Vpp) | 0.9 to 1.1 | 1.002, 0.992 | 0.994, 0.971 | 1.008, 1.004 |
+| balance_trimmed | (dB) | 0.5 | 0.09 | 0.21 | 0.03 |
+| buffer_pm | buffer phase margin (deg) | 60 | 64.2 | 65.5 | 62.3 |
+| agc_pm | integrator amplifier phase margin (deg) | 60 | 95.2 | 100.4 | 90.8 |
 | bias_start | bias at 90% after a 10 us ramp (us) | 20 | 6.09 | 6.99 | 5.53 |
-| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.984 to 1.007, 0.58, 0.16 | 0.960 to 0.998, 0.71, 0.30 | 0.997 to 1.012, 0.82, 0.09 |
-| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.48, 0.76 | 0.40, 0.52 | 0.80, 0.85 |
-| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 30.9, 27.9 | 20.5, 19.1 | 24.4, 22.6 |
-| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.12, 0.05 | 0.19, 0.07 | 0.03, 2.52 |
-| restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
-| trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
-| trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
-| poweren_startup, poweren_overshoot (own) | EN tied high, 10 us ramp, from the ramp's start (us, %) | 60, 10 | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
-| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.007, 1.066, 1.073 | 0.905, 0.962, 1.006 (codes 0 and 16 not met) | 1.085, 1.106, 1.084 |
-| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | not met: 0.958 to 1.106 in seven, 1.364 in sample 3 | | |
+| trim_held_amp_low, _high, _thd, _balance (own) | held amplitude (Vpp), THD (%), balance (dB) | 0.9 to 1.1, 2, 0.5 | 0.984 to 1.007, 0.57, 0.16 | 0.961 to 0.999, 0.70, 0.29 | 0.998 to 1.012, 0.83, 0.08 |
+| vc_headroom, vc_headroom_code31 (own) | VDD less V_C, held and at code 31 (V) | 0.3 | 0.49, 0.76 | 0.41, 0.52 | 0.80, 0.85 |
+| start_code0, start_code31 (own) | start-up at codes 0 and 31 (us) | 60 | 30.9, 29.6 | 20.6, 20.1 | 24.4, 23.3 |
+| overshoot_code0, overshoot_code31 (own) | (%) | 10 | 0.13, 0.05 | 0.20, 0.08 | 0.02, 0.02 |
+| restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 29.6, 0.12 | 18.9, 0.17 | 25.4, 0.02 |
+| trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 29.6, 0.05 | 20.1, 0.08 | 23.3, 0.04 |
+| trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 30.9, 0.13 | 20.6, 0.20 | 24.4, 0.02 |
+| poweren_startup, poweren_overshoot (own) | EN tied high, 10 us ramp, from the ramp's start (us, %) | 60, 10 | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
+| preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.008, 1.069, 1.079 | 0.905, 0.963, 1.010 (codes 0 and 16 not met) | 1.087, 1.111, 1.092 |
+| preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | not met: 0.963 to 1.114 in seven, 1.220 in sample 2 | | |
 | preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 70.7 | 74.3 | 67.9 |
 | rm_servo_pm (own) | R_M return servo margin (deg) | 60 | 74.1 | 65.8 | 79.4 |
 | trim_span, trim_gm_step (own) | gm span and largest step (%) | 1.70, 1.9 | 1.702, 1.83 | 1.701, 1.84 | 1.702, 1.83 |
@@ -91,11 +91,13 @@ integrates the IP.
 
 The slicer rows (8 edges, 59 to 70 ns, 50.6 to 52.1% duty, 31 to 38 mV of trip-point
 difference on a 10 mV/us triangle), the detector margins (67 to 76 degrees),
-bias_slow_start and the R_M return's error rows are met at every corner in the same run. The quadrature error at code 16 without mismatch is 0.21
-degrees at tt, 0.23 at ss_cold and 0.68 at ff_hot (osc bench). With mismatch 21 of 24
-samples settle within the 60 us start-up, at 0.05 to 1.22 degrees. Sample 3, whose V_C preset
-lies far above equilibrium, does not at any corner: its envelope dies after release and, at
-tt, returns only 52 us later.
+bias_slow_start and the R_M return's error rows are met at every corner in the same run. The
+quadrature error at code 16 without mismatch is 0.15 degrees at tt, 0.28 at ss_cold and 0.62
+at ff_hot (osc bench). With mismatch 21 of 24 samples settle within the 60 us start-up, at
+0.01 to 1.10 degrees. Sample 2 at tt and ff_hot and sample 1 at ss_cold do not. Sample 2's
+V_C preset reads 1.220 of equilibrium in the presetmc bench at tt, and its envelope dies after
+release and returns only about 45 us later at tt and 55 us later at ff_hot. Sample 1 at
+ss_cold first overshoots to about 2 Vpp, then dies and returns (the quad runs' tables).
 
 ## Ports
 
@@ -160,20 +162,22 @@ end's own VCM-level node, never to VSS or to the VCM pin.
 One VDIBA with its R_M pair is drawn by `layout/vdiba.py` from the kit's PCells: a
 two-dimensional common-centroid input pair with dummies, the two output mirrors
 interdigitated and folded into two rows each, the degeneration resistor as a matched string
-(rhigh ends, rppd between) and the R_F and R_A string sharing one segment, with substrate and
-well ties, wired on Metal4 tracks and Metal5 trunks. `make layout` writes
-build/gds/vdiba.gds, which is not committed. Its own configuration, `signoff/vdiba.toml`,
-runs DRC, LVS and the buffer's phase margin on the extracted block, and
-`layout/rules.py` measures LU.b and the wide-metal spacing rules.
+(rhigh ends, rppd between), the R_F and R_A string sharing one segment and the two-segment
+rppd in series with Cc, with substrate and well ties, wired on Metal4 tracks and Metal5
+trunks. `make layout` writes build/gds/vdiba.gds, which is not committed. Its own
+configuration, `signoff/vdiba.toml`, runs DRC, LVS and the buffer's phase margin on the
+extracted block, and `layout/rules.py` measures LU.b and the wide-metal spacing rules.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer phase margin, extracted (deg, at least 60) | 61.2 | 60.66 | 60.86 |
-| buffer phase margin, schematic (deg) | 63.7 | 63.3 | 63.3 |
+| buffer phase margin, extracted (deg, at least 60) | 64.19 | 65.46 | 62.26 |
+| buffer phase margin, schematic (deg) | 66.72 | 67.81 | 64.99 |
 
-The block is 92.7 by 295.5 um (27395 um2) with 994 fF of extracted wiring. These figures are
-from `signoff run signoff/vdiba.toml` in the layout work (run build/layout2/run) and the
-schematic buffer bench of the full sign-off run build/pre.
+The block is 92.7 by 298.5 um (27672 um2) with 1001 fF of extracted wiring. The extracted
+figures are from `signoff run signoff/vdiba.toml` in the clean CI run of commit 502978c, and
+the schematic ones from the buffer bench run with `--schematic` on the same commit (runs
+build/schbuf). Both benches bias the VDIBA from bias_cgm and vcm_ref, as the top level
+does.
 
 The whole circuit runs the extracted core in both places, from Magic's netlist with the
 parallel fingers merged by `scripts/merge_fingers.tcl` (`make extracted`). A first
@@ -186,23 +190,26 @@ comparison at tt on the circuit of the notes' trim work (old preset and old slic
 | extracted | 1.0007 | 0.198 | 0.319, 0.374 | 0.980, 0.969 | 671 |
 | extracted, fingers merged | 1.0006 | 0.203 | 0.319, 0.374 | 0.980, 0.969 | 335 |
 
-The CPU times were taken with other runs sharing the machine. On the present circuit the
-merged netlist costs about 1.25 times the schematic (303 against 243 s of wall time for the
-osc run at tt, build/cost/cmp_ext and cmp_sch). Schematic against extracted on the present
-circuit, osc at code 16:
+The CPU times were taken with other runs sharing the machine. On the circuit of the commit
+that brought the extracted core into the whole circuit, the merged netlist cost about 1.25
+times the schematic (303 against 243 s of wall time for the osc run at tt, build/cost/cmp_ext
+and cmp_sch). Schematic against extracted on the present circuit, osc at code 16:
 
-| Corner | Core | Frequency (MHz) | Quadrature (deg) | THD VO1, VO2 (%) | VO1, VO2 (Vpp) |
-|---|---|---|---|---|---|
-| tt | schematic | 1.0007 | 0.044 | 0.325, 0.391 | 1.003, 0.997 |
-| tt | extracted | 0.9989 | 0.208 | 0.324, 0.379 | 1.004, 0.993 |
-| ss_cold | schematic | 0.8015 | 0.407 | 0.407, 0.509 | 0.995, 0.997 |
-| ss_cold | extracted | 0.8008 | 0.231 | 0.400, 0.480 | 0.995, 0.994 |
-| ff_hot | schematic | 1.2732 | 0.357 | 0.381, 0.568 | 1.009, 0.993 |
-| ff_hot | extracted | 1.2695 | 0.682 | 0.388, 0.584 | 1.009, 0.988 |
+| Corner | Core | Frequency (MHz) | Quadrature (deg) | THD VO1, VO2 (%) | VO1, VO2 (Vpp) | Overshoot (%) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0.9988 | 0.059 | 0.312, 0.382 | 1.002, 0.995 | 0.08 |
+| tt | extracted | 0.9974 | 0.152 | 0.311, 0.371 | 1.002, 0.992 | 0.07 |
+| ss_cold | schematic | 0.8001 | 0.420 | 0.403, 0.508 | 0.994, 0.996 | 0.13 |
+| ss_cold | extracted | 0.7997 | 0.278 | 0.396, 0.480 | 0.995, 0.994 | 0.11 |
+| ff_hot | schematic | 1.2707 | 0.343 | 0.364, 0.556 | 1.011, 0.995 | 14.55 |
+| ff_hot | extracted | 1.2675 | 0.620 | 0.370, 0.570 | 1.010, 0.989 | 3.99 |
 
-The extracted core lowers the frequency by 0.18, 0.08 and 0.29% at tt, ss_cold and ff_hot,
-and moves the quadrature error by +0.16, -0.18 and +0.33 degrees. THD moves by at most 0.03
-points and the amplitudes by at most 0.5%. The schematic runs are `signoff sim
+The extracted core lowers the frequency by 0.14, 0.05 and 0.25% at tt, ss_cold and ff_hot,
+and moves the quadrature error by +0.09, -0.14 and +0.28 degrees. THD moves by at most 0.03
+points and the amplitudes by at most 0.6%. The start-up at ff_hot is the sensitive figure:
+on the schematic core it overshoots by 14.55%, against the 10% of the overshoot row, where
+the extracted core gives 3.99%. It was 12.45% on the schematic before the series resistor on
+Cc (the same run on a97a6cb, build/schold). The schematic runs are `signoff sim
 signoff/livquad.toml osc --corner C --schematic` (build/schcmp), the extracted ones are the
 sign-off run of the Results.
 
@@ -223,23 +230,20 @@ sign-off run of the Results.
 | `make records` | the records too long for CI, written to `doc/records.md` |
 
 `.ci/run` installs what is missing and calls `make test`, then prints the wall time and the
-CPU time. The clean `.ci/run` of the commit that lengthened the quad run (a fresh clone,
-empty HOME) exited 0 after 1900 s (32 minutes) of wall time on this 8-core machine, with 218
-minutes of CPU time (215 user, 2.7 system). The same circuit with the quad run 25 us shorter
-took 1791 s and 205 CPU-minutes, and the run of the slicer commit 2424 s and 280
-CPU-minutes. Both figures are still over the 30 minutes and about 150 CPU-minutes that CI is
-meant to take; on 2 cores that is about 109 minutes, an estimate that was not run. Its
-verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows, every miss on the
-pending list, the three planted faults caught) and SIGNOFF PASS for `signoff/vdiba.toml`.
-The clean `.ci/run` of the commit after it, which gives the quad reading's refusals error
-codes and changes no figure, gave the same verdicts and figures in 2059 s of wall time and
-236 CPU-minutes (233 user, 2.9 system) on the same machine.
+CPU time. The clean `.ci/run` of commit 502978c (a fresh clone, empty HOME) exited 0 after
+2873 s (48 minutes) of wall time on this 8-core machine, with 317 minutes of CPU time (314
+user, 3.6 system). Its verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows,
+every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for
+`signoff/vdiba.toml`. The clean `.ci/run` of a97a6cb, the commit before the buffer work, took
+2909 s and 329 CPU-minutes on the same machine in the same session, where it had taken 2059 s
+and 236 CPU-minutes in its own. Both are over the 30 minutes and about 150 CPU-minutes that
+CI is meant to take (ci_cost in the pending list); on 2 cores that is about 160 minutes, an
+estimate from the CPU time that was not run.
 
-`make plots` took 24 minutes and 34 CPU-minutes on the larger replica devices, with other
-runs sharing the machine, and its quad plot was drawn again after the quad run was lengthened
-(`tclsh scripts/plots.tcl quad`, 7 minutes and 13 CPU-minutes). `make records` at tt took 64
-minutes and 159 CPU-minutes once on the working tree of the slicer commit, and was not run
-again since.
+`make plots` drew every plot again on commit 502978c in 34 minutes of wall time, with other
+runs sharing the machine during its first 10 minutes. Its CPU time was not measured. `make
+records` at tt took 64 minutes and 159 CPU-minutes once on the working tree of the slicer
+commit, and was not run again since.
 
 ## Layout of the repository
 

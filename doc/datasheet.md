@@ -86,29 +86,28 @@ VDDD 1.32 V).
 
 Whole-circuit figures are on the transistors with the drawn VDIBA core extracted in both
 places and the other blocks as schematics, at code 16 unless stated, from the clean CI run
-of the commit that lengthened the quad run (`signoff run signoff/livquad.toml`). Model
-figures are marked. Rows the design does not meet stand in `signoff/pending` with their
-reasons and are marked here.
+of commit 502978c (`signoff run signoff/livquad.toml`). Model figures are marked. Rows
+the design does not meet stand in `signoff/pending` with their reasons and are marked here.
 
 | Parameter | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9989 | 0.8008 | 1.2695 |
-| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.002, 0.991 | 0.995, 0.993 | 1.010, 0.988 |
-| balance of VO2 against VO1 (dB) | at most 0.5 | 0.10 | 0.01 | 0.19 |
-| THD of VO1 (%) | at most 1 at tt, 2 | 0.32 | 0.40 | 0.38 |
-| THD of VO2 (%) | at most 1 at tt, 2 | 0.37 | 0.48 | 0.58 |
-| quadrature error without mismatch (deg) | | 0.21 | 0.23 | 0.68 |
-| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 21 of 24 samples settle, at 0.05 to 1.22 | | |
-| start-up, EN to 90% of final, EN 30 us after the ramp ends (us) | at most 60 | 30.6 | 15.7 | 26.5 |
-| amplitude overshoot, without mismatch (%) | at most 10 | 0.07 | 0.10 | 1.61 |
+| frequency at code 16 (MHz) | 0.97 to 1.03 at tt | 0.9974 | 0.7997 | 1.2675 |
+| amplitude of VO1, VO2 (Vpp) | 0.9 to 1.1 | 1.002, 0.992 | 0.995, 0.994 | 1.010, 0.989 |
+| balance of VO2 against VO1 (dB) | at most 0.5 | 0.09 | 0.01 | 0.18 |
+| THD of VO1 (%) | at most 1 at tt, 2 | 0.31 | 0.40 | 0.37 |
+| THD of VO2 (%) | at most 1 at tt, 2 | 0.37 | 0.48 | 0.57 |
+| quadrature error without mismatch (deg) | | 0.15 | 0.28 | 0.62 |
+| quadrature error with mismatch, 8 samples (deg) | at most 3 | not met: 21 of 24 samples settle, at 0.01 to 1.10 | | |
+| start-up, EN to 90% of final, EN 30 us after the ramp ends (us) | at most 60 | 31.7 | 15.7 | 27.3 |
+| amplitude overshoot, without mismatch (%) | at most 10 | 0.07 | 0.11 | 3.99 |
 | supply current, VDD and VDDD (mA) | at most 0.7 at tt | 0.569 | 0.455 | 0.735 |
-| V_C, settled (V) | | 2.40 | 2.40 | 2.52 |
-| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.06 | -19.9 | +27.7 |
+| V_C, settled (V) | | 2.40 | 2.39 | 2.52 |
+| untrimmed, code 16 at 27 C and 3.3 V, from 1.00 MHz (%) | reported | -0.21 | -20.0 | +27.5 |
 | trimmed code (model's proposal) | | 16 (16) | 30 (29) | 2 (1) |
-| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.11 | 0.59 | 0.73 |
-| that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.24 | 2.72 | 3.08 |
-| largest trim step, model (%) | at most 2 | 1.81 | 1.81 | 1.80 |
-| trim range, model (MHz) | below and above 1.00 | 0.765 to 1.288 | 0.612 to 1.031 | 0.973 to 1.639 |
+| best of three codes from 1.00 MHz (%) | at most 1.5 | 0.26 | 0.36 | 0.63 |
+| that code over -40 to 85 C and 3.0 to 3.6 V (%) | at most 4 | 2.38 | 2.49 | 2.98 |
+| largest trim step, model (%) | at most 2 | 1.80 | 1.81 | 1.80 |
+| trim range, model (MHz) | below and above 1.00 | 0.764 to 1.284 | 0.612 to 1.028 | 0.972 to 1.635 |
 | test-mode count against the waveform's own edges (counts) | at most 1 | 0 | 0 | 0 |
 
 The supply current at the slow and fast corners is reported only, since the specification
@@ -123,12 +122,12 @@ Start-up and overshoot at the other codes and sequences (own rows of the sign-of
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code 0, start-up (us) and overshoot (%) | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
-| code 31 | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.52 |
-| TRIM 0 to 31 while EN is low | 27.9, 0.05 | 19.1, 0.07 | 22.6, 2.47 |
-| TRIM 31 to 0 while EN is low | 30.9, 0.12 | 20.5, 0.19 | 24.4, 0.03 |
-| restart after EN low for 5 us, code 0 | 28.3, 0.11 | 17.3, 0.17 | 25.4, 0.03 |
-| EN tied high, 10 us ramp, from the ramp's start | 58.0, 0.11 | 55.5, 0.22 | 48.2, 5.92 |
+| code 0, start-up (us) and overshoot (%) | 30.9, 0.13 | 20.6, 0.20 | 24.4, 0.02 |
+| code 31 | 29.6, 0.05 | 20.1, 0.08 | 23.3, 0.02 |
+| TRIM 0 to 31 while EN is low | 29.6, 0.05 | 20.1, 0.08 | 23.3, 0.04 |
+| TRIM 31 to 0 while EN is low | 30.9, 0.13 | 20.6, 0.20 | 24.4, 0.02 |
+| restart after EN low for 5 us, code 0 | 29.6, 0.12 | 18.9, 0.17 | 25.4, 0.02 |
+| EN tied high, 10 us ramp, from the ramp's start | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
 
 ## Model
 
@@ -144,15 +143,15 @@ run at the same corner. The trim bench takes its code from the model at 27 C and
 |---|---|---|---|
 | gm at code 16 (uS) | 9.06 | 7.88 | 10.47 |
 | beta | 3.036 | 3.051 | 3.033 |
-| z1 and z2 parasitic capacitance (pF) | 0.205, 0.059 | 0.202, 0.060 | 0.209, 0.059 |
+| z1 and z2 parasitic capacitance (pF) | 0.205, 0.060 | 0.202, 0.060 | 0.209, 0.059 |
 | detector gain | 0.852 | 0.909 | 0.826 |
-| frequency at code 16, model against transistors (MHz) | 1.0030, 0.9996 | 0.8025, 0.8010 | 1.2770, 1.2707 |
-| model error (%, at most 3) | 0.34 | 0.18 | 0.49 |
-| amplitude-loop settling to 2% from EN, model (us) | 54.5 | 57.9 | 28.7 |
+| frequency at code 16, model against transistors (MHz) | 1.0014, 0.9981 | 0.8013, 0.7999 | 1.2749, 1.2698 |
+| model error (%, at most 3) | 0.33 | 0.18 | 0.40 |
+| amplitude-loop settling to 2% from EN, model (us) | 54.6 | 59.2 | 28.4 |
 
 The full 32-code sweep on transistors at tt (`make records`, doc/records.md) steps by at
 most 1.77%, spans 0.764 to 1.277 MHz, and differs from the model by at most 0.85% (at
-code 31).
+code 31). It was recorded on the circuit of the slicer commit and has not been run since.
 
 ## Plots
 
@@ -173,9 +172,9 @@ start31 benches through `signoff sim`, on the extracted core.
 
 One VDIBA with its R_M pair is drawn from the kit's PCells with a two-dimensional
 common-centroid input pair and dummies, interdigitated mirrors and a matched rppd string.
-It measures 92.7 by 295.5 um. It passes DRC and LVS in `signoff/vdiba.toml`, and its
-buffer keeps 61.2, 60.7 and 60.9 degrees of phase margin extracted at tt, ss_cold and
-ff_hot.
+It measures 92.7 by 298.5 um. It passes DRC and LVS in `signoff/vdiba.toml`, and its
+buffer, biased from bias_cgm as at the top level, keeps 64.2, 65.5 and 62.3 degrees of phase
+margin extracted at tt, ss_cold and ff_hot.
 
 ## Start-up
 
@@ -193,12 +192,13 @@ of its preset.
   ramp and a 10 us outage both fail with EN tied high (runs at tt and code 16 outside CI).
   After an outage, take EN low and raise it again 30 us after the supplies are back.
 - After EN rises the precharge on C1 starts the oscillation at once. The amplitude then
-  falls while the integrator winds down, to about 0.46 Vpp at tt and to a quarter of its
-  final value or less at ff_hot, where VO1 does not cross VCM from about 4 to 18 us after
-  EN (start-up plot). It then rises to its final value from below.
-- With mismatch a sample can die after release and overshoot to about 2 Vpp before it
-  settles (sample 3 of the quad bench, on the pending list), so the overshoot figures hold
-  without mismatch only.
+  falls while the integrator winds down, to about 0.43 Vpp at tt and to a quarter of its
+  final value or less at ff_hot, where VO1 does not cross VCM from about 4 to 20 us after
+  EN (start-up plot). It then rises to its final value, from below at tt and ss_cold, and
+  at ff_hot with the overshoot of the table.
+- With mismatch a sample can die after release and come back only 45 to 55 us later, or
+  overshoot to about 2 Vpp before it settles (samples 2 and 1 of the quad bench, on the
+  pending list), so the start-up and overshoot figures hold without mismatch only.
 - EN low for 5 us is enough for a restart. V_C keeps its running value, so a restart
   starts near equilibrium.
 
@@ -240,7 +240,9 @@ block benches of the sign-off run named under "Electrical characteristics".
 ### vdiba (drawn core)
 
 A source-degenerated, cascoded NMOS pair with PMOS mirror loads forms z, and a class-AB
-buffer forces w - VCM = -beta (z - VCMZ) with beta = 3. VDIBA1 also holds the R_M pair.
+buffer forces w - VCM = -beta (z - VCMZ) with beta = 3. The buffer's Miller capacitor has an
+rppd of 1/gm of the output PMOS in series, which cancels its zero at every corner. VDIBA1
+also holds the R_M pair.
 
 | Port | Function |
 |---|---|

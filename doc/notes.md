@@ -76,7 +76,10 @@ Figures here are schematic simulations at the corner named.
 - xrz is now 1.5 kOhm, 1/gm of xmop, which cancels the zero. Since the bias sets gm as 1/rppd
   and xrz is rppd, the cancellation holds at every corner. Extracted margins are 64.2, 65.5
   and 62.3 degrees at tt, ss_cold and ff_hot, and the osc and poweren benches at ff_hot read
-  3.99 and 8.62% of overshoot (signoff sim in this work).
+  3.99 and 8.62% of overshoot (clean CI run of commit 502978c). On the schematic core the osc
+  bench at ff_hot overshoots by 14.55%, and by 12.45% before xrz (build/schcmp and
+  build/schold). The rows judge the extracted core, but the start-up at ff_hot has little
+  room left.
 
 ## Amplitude loop
 
@@ -593,30 +596,35 @@ keeps its power-up.
 
 ## Open failures
 
-Figures from the clean CI run of the commit that lengthened the quad run, unless a
-run is named.
+Figures from the clean CI run of commit 502978c, unless a run is named.
 
 - With the kit's mismatch the replica preset does not hold every sample inside the window.
-  21 of the 24 quad samples settle within the 60 us start-up (0.05 to 1.22 degrees). Sample
-  3 does not at any corner; its preset reads 1.364 of equilibrium in the presetmc bench at
-  tt, whose other seven samples read 0.958 to 1.106, and at tt its envelope dies and returns
-  only 52 us after release (run diag). Before the larger devices, 11 settled within 35 us,
-  and samples 1, 2, 3 and 8 at every corner and sample 4 at ss_cold died with presets far
-  above equilibrium (2.74 V against about 2.40 V in tt sample 1, build/diag/q). With the
-  servo in its limit cycle, 21 of 24 had settled, since the cycle pulled V_C low. The
-  replica sees neither VDIBA1's own gm mismatch nor the core.
-- preset_code0 and preset_code16 read 0.905 and 0.962 at ss_cold, where the preset lies 0.07
+  21 of the 24 quad samples settle within the 60 us start-up (0.01 to 1.10 degrees). Sample
+  2 does not at tt and ff_hot, nor sample 1 at ss_cold. Sample 2's preset reads 1.220 of
+  equilibrium in the presetmc bench at tt, whose other seven samples read 0.963 to 1.114,
+  and its envelope dies after release and returns about 45 us later at tt and 55 us later
+  at ff_hot. xrz put the mismatch draws on other devices, so these are not the samples of
+  earlier runs. In the clean run of a97a6cb on the same machine sample 3 read 1.364 and
+  failed at every corner, and at tt its envelope returned only 52 us after release (run
+  diag). Before the larger devices, 11 settled within 35 us, and samples 1, 2, 3 and 8 at
+  every corner and sample 4 at ss_cold died with presets far above equilibrium (2.74 V
+  against about 2.40 V in tt sample 1, build/diag/q). With the servo in its limit cycle, 21
+  of 24 had settled, since the cycle pulled V_C low. The replica sees neither VDIBA1's own
+  gm mismatch nor the core.
+- preset_code0 and preset_code16 read 0.905 and 0.963 at ss_cold, where the preset lies 0.07
   to 0.10 under tt at every code.
 - The agcloop stand-in, with its R_M sense points mended, reads the preset at 1.19 to 1.32
   of its equilibrium and misses settling and overshoot (amplitude loop, above). Before the
   mend it read 1.26 at ss_cold and settled in 40.57 us. An equilibrium that follows R_DEG
   with its rhigh ends read 1.34 and overshot by 37.7% (build/agcfix), and one taken from two
   copies of the core at DC read 1.12 to 1.32, since neither carries the loop's excess phase.
-- The clean CI run of the commit that lengthened the quad run took 1900 s and 218
-  CPU-minutes, against 30 minutes and 150 (1791 s and 205 with the quad run 25 us shorter,
-  2424 s and 280 CPU-minutes for the slicer commit's run, 481 for the one before). The
-  trim bench's 27 runs and the 24 quad samples hold more than half of the simulated time
-  (counted on the slicer commit's run).
+- The clean CI run of commit 502978c took 2873 s and 317 CPU-minutes, against 30 minutes
+  and 150. The clean run of a97a6cb took 2909 s and 329 CPU-minutes on the same machine,
+  where its own session had measured 2059 s and 236, so the machine was slower. Earlier:
+  1791 s and 205 CPU-minutes with the quad run 25 us shorter, 2424 s and 280 for the slicer
+  commit's run, 481 CPU-minutes for the one before. The trim bench's 27 runs and the 24
+  quad samples hold more than half of the simulated time (counted on the slicer commit's
+  run).
 - VO1 sits about 79 mV below VCM at tt while VO2 is within 2 mV of it (means over the last
   ten periods of the osc run of `make plots`, with the slicer before this one). The slicer
   compares VO1 with VCM, so FOUT's duty cycle is off 50% on the whole circuit, although the
