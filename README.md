@@ -208,8 +208,7 @@ The extracted core lowers the frequency by 0.14, 0.05 and 0.25% at tt, ss_cold a
 and moves the quadrature error by +0.09, -0.14 and +0.28 degrees. THD moves by at most 0.03
 points and the amplitudes by at most 0.6%. The start-up at ff_hot is the sensitive figure:
 on the schematic core it overshoots by 14.55%, against the 10% of the overshoot row, where
-the extracted core gives 3.99%. It was 12.45% on the schematic before the series resistor on
-Cc (the same run on a97a6cb, build/schold). The schematic runs are `signoff sim
+the extracted core gives 3.99%. The schematic runs are `signoff sim
 signoff/livquad.toml osc --corner C --schematic` (build/schcmp), the extracted ones are the
 sign-off run of the Results.
 
@@ -234,11 +233,10 @@ CPU time. The clean `.ci/run` of commit 502978c (a fresh clone, empty HOME) exit
 2873 s (48 minutes) of wall time on this 8-core machine, with 317 minutes of CPU time (314
 user, 3.6 system). Its verdicts were SIGNOFF OPEN for `signoff/livquad.toml` (73 of 79 rows,
 every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for
-`signoff/vdiba.toml`. The clean `.ci/run` of a97a6cb, the commit before the buffer work, took
-2909 s and 329 CPU-minutes on the same machine in the same session, where it had taken 2059 s
-and 236 CPU-minutes in its own. Both are over the 30 minutes and about 150 CPU-minutes that
-CI is meant to take (ci_cost in the pending list); on 2 cores that is about 160 minutes, an
-estimate from the CPU time that was not run.
+`signoff/vdiba.toml`. This is over the 30 minutes and about 150 CPU-minutes that CI is meant
+to take (ci_cost in the pending list, which also gives the same machine's time for the commit
+before); on 2 cores that is about 160 minutes, an estimate from the CPU time that was not
+run.
 
 `make plots` drew every plot again on commit 502978c in 34 minutes of wall time, with other
 runs sharing the machine during its first 10 minutes. Its CPU time was not measured. `make
