@@ -276,5 +276,11 @@ Later findings
      - The power-on delay is a timer. A 200 us ramp or a 10 us outage with EN tied high
        releases it before the preset settles.
      - moderate
-     - EN is tied high only with a ramp of 10 us or less from a discharged part.
+     - EN tied high is not supported (row 26).
+     - datasheet, Start-up
+   * - 26
+     - With EN tied high, a fast ramp from a discharged part overshoots past 10% at ff, 3.0 V
+       and 85 C, as the timer releases a loop that has not settled.
+     - moderate
+     - EN must be driven.
      - datasheet, Start-up

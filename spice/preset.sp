@@ -7,9 +7,9 @@ xpr pbl pbl vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * INTERNAL ENABLE
 * A 60 nA charge on 1 pF holds the preset on for about 17 us after the bias starts (22 us at
-* ss_cold), so a part powered up with EN tied high starts like an EN edge. At code 0, where
-* V_C has the longest way down from the rail, V_C is within 1% of its preset about 2 us
-* before the release at tt and ss_cold, so this delay must not be cut further.
+* ss_cold). It is a timer and not a supply monitor, so EN must still be driven. At code 0,
+* where V_C has the longest way down from the rail, V_C is within 1% of its preset about
+* 2 us before the release at tt and ss_cold, so this delay must not be cut further.
 xpp pc pbl vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcpor pc vss cap_cmim w=25.8u l=25.8u
 xi1p pn pc vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; long, the input ramps slowly

@@ -78,7 +78,7 @@ figures for a designer who integrates the IP.
 | restart_startup, overshoot_restart (own) | after EN low for 5 us, code 0 (us, %) | 60, 10 | 29.6, 0.12 | 18.9, 0.17 | 25.4, 0.02 |
 | trim_step_up_startup, _overshoot (own) | TRIM 0 to 31 while EN is low (us, %) | 60, 10 | 29.6, 0.05 | 20.1, 0.08 | 23.3, 0.04 |
 | trim_step_down_startup, _overshoot (own) | TRIM 31 to 0 while EN is low (us, %) | 60, 10 | 30.9, 0.13 | 20.6, 0.20 | 24.4, 0.02 |
-| poweren_startup, poweren_overshoot (own) | EN tied high, 10 us ramp, from the ramp's start (us, %) | 60, 10 | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
+| poweren_startup, poweren_overshoot (own) | EN tied high, 10 us ramp, from the ramp's start (us, %), a record of a use that is not supported | 60, 10 | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
 | preset_code0, _16, _31 (own) | G_pre / G_eq | 1.0 to 1.15 | 1.008, 1.069, 1.079 | 0.905, 0.963, 1.010 (codes 0 and 16 not met) | 1.087, 1.111, 1.092 |
 | preset_mismatch (own) | G_pre / G_eq, 8 samples at tt | 1.0 to 1.15 | not met: 0.963 to 1.114 in seven, 1.220 in sample 2 | | |
 | preset_servo_pm (own) | slope servo of the preset (deg) | 60 | 70.7 | 74.3 | 67.9 |
@@ -121,15 +121,15 @@ end's own VCM-level node, never to VSS or to the VCM pin.
   supply ramp starts at tt and about 30 us at ss_cold. The holds, the detector reset and the
   preset act while it is low (release times from the preset work runs build/preset/pe_tt_c
   and pe_ss_c).
-- EN should rise at least 30 us after both supplies are within their operating range, when
-  the bias, the references and the V_C preset have settled. The benches ramp both supplies
-  in 10 us and raise EN at 40 us.
-- EN may be tied high only with a supply ramp of 10 us or less from a discharged part
-  (poweren bench). The power-on delay is a timer and not a supply monitor, so with a slower
-  ramp, or when the supplies return after a short outage, it can end before the preset has
-  settled: a 200 us ramp and a 10 us outage both fail with EN tied high (runs at tt and code
-  16 outside CI, which has no bench for them). After an outage, take EN low and raise it
-  again 30 us after the supplies are back.
+- EN must be driven, and should rise at least 30 us after both supplies are within their
+  operating range, when the bias, the references and the V_C preset have settled. The
+  benches ramp both supplies in 10 us and raise EN at 40 us.
+- EN tied high is not supported. The power-on delay is a timer and not a supply monitor, so
+  with EN tied high the part can start before the preset has settled. A 200 us ramp and a
+  10 us outage fail at tt, and a fast ramp from a discharged part overshoots past the
+  specification's 10% at ff, 3.0 V and 85 C (runs at code 16 outside CI, which has no bench
+  for them). After an outage, take EN low and raise it again 30 us after the supplies are
+  back.
 - EN low for 5 us is enough for a restart (the last EN pulse of the start31 bench, at code
   0).
 - TRIM may change only while EN is low, and EN may rise 15 us after the change. The start0

@@ -74,7 +74,7 @@ The drawn core is one VDIBA with its R_M pair, used in both places. Its picture 
 | Load on VO1 and VO2, to the front end's VCM-level node | | 10 kOhm in parallel with 10 pF | | |
 | VSET - VCM | | 0.50 | | V |
 | Source resistance of VSET | | | 100 | kOhm |
-| Supply ramp with EN tied high | | | 10 | us |
+| EN tied high | not supported | | | |
 | EN rise after both supplies are within range | 30 | | | us |
 | CLK of the meter | | 10 | | MHz |
 
@@ -127,7 +127,7 @@ Start-up and overshoot at the other codes and sequences (own rows of the sign-of
 | TRIM 0 to 31 while EN is low | 29.6, 0.05 | 20.1, 0.08 | 23.3, 0.04 |
 | TRIM 31 to 0 while EN is low | 30.9, 0.13 | 20.6, 0.20 | 24.4, 0.02 |
 | restart after EN low for 5 us, code 0 | 29.6, 0.12 | 18.9, 0.17 | 25.4, 0.02 |
-| EN tied high, 10 us ramp, from the ramp's start | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
+| EN tied high, 10 us ramp, from the ramp's start (a record of a use that is not supported) | 58.1, 0.11 | 56.8, 0.22 | 49.0, 8.62 |
 
 ## Model
 
@@ -185,12 +185,12 @@ follows the trim code. The power-on delay releases about 24.5 us after the suppl
 starts at tt and about 30 us at ss_cold, once V_C at code 0, the slowest case, is within 1%
 of its preset.
 
-- EN should rise at least 30 us after both supplies are within their operating range.
-- EN may be tied high only with a supply ramp of 10 us or less from a discharged part. The
-  power-on delay is a timer and not a supply monitor, so with a slower ramp, or when the
-  supplies return after a short outage, it can end before the preset has settled: a 200 us
-  ramp and a 10 us outage both fail with EN tied high (runs at tt and code 16 outside CI).
-  After an outage, take EN low and raise it again 30 us after the supplies are back.
+- EN must be driven, and should rise at least 30 us after both supplies are within their
+  operating range. The power-on delay is a timer and not a supply monitor, so with EN tied
+  high the part can start before the preset has settled. A 200 us ramp and a 10 us outage
+  fail at tt, and a fast ramp from a discharged part overshoots past the specification's
+  10% at ff, 3.0 V and 85 C (runs at code 16 outside CI). After an outage, take EN low and
+  raise it again 30 us after the supplies are back.
 - After EN rises the precharge on C1 starts the oscillation at once. The amplitude then
   falls while the integrator winds down, to about 0.43 Vpp at tt and to a quarter of its
   final value or less at ff_hot, where VO1 does not cross VCM from about 4 to 20 us after
