@@ -236,7 +236,9 @@ every miss on the pending list, the three planted faults caught) and SIGNOFF PAS
 `signoff/vdiba.toml`. This is over the 30 minutes and about 150 CPU-minutes that CI is meant
 to take (ci_cost in the pending list, which also gives the same machine's time for the commit
 before); on 2 cores that is about 160 minutes, an estimate from the CPU time that was not
-run.
+run. The clean `.ci/run` of commit a144e83, which changes documents and a comment only, gave
+the same verdicts and figures in 4888 s of wall time and 525 CPU-minutes (521 user, 4.0
+system) on a slower machine in a later session.
 
 `make plots` drew every plot again on commit 502978c in 34 minutes of wall time, with other
 runs sharing the machine during its first 10 minutes. Its CPU time was not measured. `make
